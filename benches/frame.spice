@@ -1,0 +1,30 @@
+* Ludra in its surroundings: source impedances, the filter, the SAR's sampling load
+.include cells/ludra_int1.spice
+.include cells/ludra_int2.spice
+.include cells/ludra_top.spice
+
+vmeas vdd_s vdd 0
+rinp inp_s inp 500
+rinn inn_s inn 500
+rclk clk_s clk 1k
+ren en_s en 1k
+rtest test_s test 1k
+rtrefp trefp_s trefp 1k
+rtrefn trefn_s trefn 1k
+iref 0 ibias 10u
+rref ibias 0 10meg
+
+xdut vdd 0 inp inn outp outn clk en test ibias trefp trefn vcm ludra_top
+
+* SAR sampling load: tracks in phi2, is reset to vcm in phi1 as after a conversion
+vsar sar 0 pulse(0 {vdd} 10n 1n 1n 234n 500n)
+vsarb sarb 0 pulse({vdd} 0 10n 1n 1n 234n 500n)
+vrst rst 0 pulse(0 {vdd} 260n 1n 1n 228n 500n)
+xsarpn outp sar sarp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsarpp outp sarb sarp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsarnn outn sar sarn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsarnp outn sarb sarn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrstp sarp rst vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrstn sarn rst vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+csarp sarp 0 2p
+csarn sarn 0 2p

@@ -1,0 +1,27 @@
+Ludra start-up after a 10 us supply ramp, enabled, with 0.5 V differential at the input
+.include benches/frame.spice
+vsup vdd_s 0 pwl(0 0 10u {vdd})
+vclkraw clkraw 0 pulse(0 1 250n 2n 2n 248n 500n)
+bclk clk_s 0 v = v(vdd_s) * v(clkraw)
+ben en_s 0 v = v(vdd_s)
+vtest test_s 0 0
+binp inp_s 0 v = v(vdd_s) * (0.5 + 0.125 / {vdd})
+binn inn_s 0 v = v(vdd_s) * (0.5 - 0.125 / {vdd})
+btrefp trefp_s 0 v = v(vdd_s) * (0.5 + 0.175 / {vdd})
+btrefn trefn_s 0 v = v(vdd_s) * (0.5 - 0.175 / {vdd})
+
+.control
+set num_threads=1
+save outp outn vcm
+tran 10n 80u 0 20n
+let vod = v(outp) - v(outn)
+let vocm = (v(outp) + v(outn)) / 2
+let vcm = v(vcm)
+linearize vod vocm vcm
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt vod vocm vcm
+echo "sim_us = 80"
+rusage everything
+.endc
+.end

@@ -1,0 +1,35 @@
+* Second integrator: OTA2, its CMFB, switches and ludra_cap2; samples v1 in phi2, transfers in phi1
+.subckt ludra_int2 v1p v1n v2p v2n vcm vcmi ibp ibn
++ phi1 phi1b phi2 phi2b pre preb s2t t2t s2b s2bb r2b r2bb vdd vss
+
+xota hn hp v2p v2n cmc vcmb ibp ibn vdd vss ludra_ota
+xcmfb v2p v2n vcm vcmb cmc phi1 phi1b phi2 phi2b pre preb vdd vss ludra_cmfb
+
+xcap tap bap tan ban hp v2p hn v2n ludra_cap2
+
+* coupling capacitors sample v1 straight
+xap_v bap v1p s2b s2bb vdd vss ludra_tg
+xan_v ban v1n s2b s2bb vdd vss ludra_tg
+xap_cm bap vcm r2b r2bb vdd vss ludra_tg
+xan_cm ban vcm r2b r2bb vdd vss ludra_tg
+xap_s tap vcmi s2t vss ludra_swn
+xan_s tan vcmi s2t vss ludra_swn
+xap_t tap hp t2t vss ludra_swn
+xan_t tan hn t2t vss ludra_swn
+
+* precharge of the integrating capacitors (outputs go to vcm in the CMFB)
+xhp_pre hp vcmi pre vss ludra_swn
+xhn_pre hn vcmi pre vss ludra_swn
+
+* estimated wire loads, including the bottom-plate parasitic of each MIM array
+cw_hp hp vss 25f ; estimated wire load
+cw_hn hn vss 25f ; estimated wire load
+cw_v2p v2p vss 60f ; estimated wire load
+cw_v2n v2n vss 60f ; estimated wire load
+cw_bap bap vss 15f ; estimated wire load
+cw_ban ban vss 15f ; estimated wire load
+cw_tap tap vss 5f ; estimated wire load
+cw_tan tan vss 5f ; estimated wire load
+cw_cmc cmc vss 5f ; estimated wire load
+cw_vcmb vcmb vss 5f ; estimated wire load
+.ends ludra_int2

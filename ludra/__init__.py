@@ -1,0 +1,1 @@
+"""Measurement code and models of the Ludra filter."""

@@ -1,0 +1,172 @@
+"""Figures of each bench from the waveforms that its deck wrote, printed as name = value.
+
+Run from the project root as `python3 -m ludra.post BENCH`; it reads BENCH.txt (and run.log) in $SIGNOFF_DIR.
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import T_CLOCK
+from .wave import WaveformError, need, read_table
+
+# the output is valid at the end of phi2, 10 ns before clk rises
+PHI2_END = 240e-9
+
+
+def out(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def cpu_times(folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise WaveformError(f"{log}: no simulator log")
+    text = log.read_text(errors="replace")
+    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    wall = re.findall(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not cpu or not wall:
+        raise WaveformError(f"{log}: no run-time lines (the deck must end with rusage everything)")
+    out("cpu_s", sum(float(value) for value in cpu), 4)
+    out("wall_s", float(wall[-1]), 4)
+
+
+def sampled(table, name, start, stop):
+    t, y = need(table, "time", name)
+    instants = measure.sample_instants(start, stop, T_CLOCK, PHI2_END)
+    return instants, measure.sample(t, y, instants)
+
+
+def dcgain(table):
+    _, y_pos = sampled(table, "vod", 40e-6, 50e-6)
+    _, u_pos = sampled(table, "vid", 40e-6, 50e-6)
+    _, y_neg = sampled(table, "vod", 90e-6, 100e-6)
+    _, u_neg = sampled(table, "vid", 90e-6, 100e-6)
+    gain = (np.mean(y_pos) - np.mean(y_neg)) / (np.mean(u_pos) - np.mean(u_neg))
+    if gain <= 0:
+        raise WaveformError(f"DC gain {gain:.4g} is not positive")
+    out("gain_db", 20 * np.log10(gain))
+    out("offset_mv", 1e3 * (np.mean(y_pos) + np.mean(y_neg)) / 2)
+
+
+def response(table):
+    f = 50e3
+    start, stop = 60e-6, 120e-6
+    measure.whole_periods(start, stop, f)
+    instants, y = sampled(table, "vod", start, stop)
+    _, u = sampled(table, "vid", start, stop)
+    g, gain_dc, gain_f = measure.gain_relative_db(instants, u, y, f)
+    out("g50k_db", g)
+    out("gdc_db", 20 * np.log10(gain_dc))
+
+
+def thd(table):
+    f = 20e3
+    start, stop = 100e-6, 200e-6
+    if measure.whole_periods(start, stop, f) != 2:
+        raise WaveformError("the THD window must hold exactly two periods")
+    instants, y = sampled(table, "vod", start, stop)
+    value, fit = measure.thd_dbc(instants, y, f)
+    out("thd_dbc", value)
+    out("vout_vpp", 2 * fit["amplitude"][0])
+
+
+def worst_margin(margins):
+    """The least of several phase margins."""
+    if not margins:
+        raise WaveformError("no phase margin was measured")
+    return min(margins)
+
+
+def edge_time(t, signal, level, rising, after):
+    """First crossing of level after `after`."""
+    above = signal > level
+    edges = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (t[1:] > after))[0]
+    if len(edges) == 0:
+        raise WaveformError("an expected edge is missing")
+    k = edges[0]
+    return t[k] + (level - signal[k]) * (t[k + 1] - t[k]) / (signal[k + 1] - signal[k])
+
+
+def wakeup(table):
+    t, pre, en = need(table, "time", "pre", "en")
+    vdd = float(np.max(en))
+    t_en = edge_time(t, en, vdd / 2, True, 0.0)
+    instants, y = sampled(table, "vod", t_en, t[-1])
+    wake, final = measure.settle_time(instants, y, t_en, 1e-3)
+    out("wake_us", wake * 1e6)
+    out("final_mv", final * 1e3)
+    release = edge_time(t, pre, vdd / 2, False, t_en)
+    out("release_us", (release - t_en) * 1e6)
+    for name in ("vicm1", "vicm2"):
+        _, cm = need(table, "time", name)
+        out(f"{name}_v", float(np.interp(release, t, cm)))
+
+
+def startup(table):
+    t_ramp_end = 10e-6
+    t = need(table, "time")[0]
+    instants, y = sampled(table, "vod", t_ramp_end, t[-1])
+    _, cm = sampled(table, "vocm", t_ramp_end, t[-1])
+    _, vcm = sampled(table, "vcm", t_ramp_end, t[-1])
+    diff_settle, final = measure.settle_time(instants, y, t_ramp_end, 1e-3)
+    cm_settle, _ = measure.settle_time(instants, cm - vcm, t_ramp_end, 20e-3, final=0.0)
+    out("ready_us", max(diff_settle, cm_settle) * 1e6)
+    out("ready_diff_us", diff_settle * 1e6)
+    out("ready_cm_us", cm_settle * 1e6)
+
+
+def selftest(table):
+    t, q, test = need(table, "time", "q", "test")
+    vdd = float(np.max(test))
+    t_test = edge_time(t, test, vdd / 2, True, 0.0)
+    above = q > vdd / 2
+    rising = np.nonzero(above[1:] & ~above[:-1] & (t[1:] > t_test))[0]
+    rising_times = t[rising + 1]
+    periods = len(rising_times) - 1
+    out("periods", max(periods, 0))
+    if periods < 4:
+        print(f"selftest: only {len(rising_times)} rising decisions after test rose, so no frequency is given",
+              file=sys.stderr)
+        return
+    # skip the first period, which starts from the precharged state
+    span = rising_times[-1] - rising_times[1]
+    period = span / (periods - 1)
+    out("fosc_khz", 1e-3 / period)
+    out("period_clocks", period / T_CLOCK)
+    instants, v1 = sampled(table, "v1d", rising_times[1], rising_times[-1])
+    _, v2 = sampled(table, "v2d", rising_times[1], rising_times[-1])
+    out("amp_mv", 1e3 * (np.max(v1) - np.min(v1)) / 2)
+    out("amp2_mv", 1e3 * (np.max(v2) - np.min(v2)) / 2)
+
+
+def times(table):
+    """Benches that print their own figures and only need their run times read."""
+
+
+BENCHES = {"times": times, "dcgain": dcgain, "response": response, "thd": thd, "wakeup": wakeup,
+           "startup": startup, "selftest": selftest}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m ludra.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if bench != "times":
+            BENCHES[bench](read_table(folder / f"{bench}.txt"))
+        cpu_times(folder)
+    except WaveformError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
