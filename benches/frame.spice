@@ -2,6 +2,7 @@
 .include cells/ludra_int1.spice
 .include cells/ludra_int2.spice
 .include cells/ludra_top.spice
+.include benches/sar_load.spice
 
 vmeas vdd_s vdd 0
 rinp inp_s inp 500
@@ -20,11 +21,4 @@ xdut vdd 0 inp inn outp outn clk en test ibias trefp trefn vcm ludra_top
 vsar sar 0 pulse(0 {vdd} 10n 1n 1n 234n 500n)
 vsarb sarb 0 pulse({vdd} 0 10n 1n 1n 234n 500n)
 vrst rst 0 pulse(0 {vdd} 260n 1n 1n 228n 500n)
-xsarpn outp sar sarp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsarpp outp sarb sarp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsarnn outn sar sarn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsarnp outn sarb sarn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrstp sarp rst vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrstn sarn rst vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-csarp sarp 0 2p
-csarn sarn 0 2p
+xsar outp outn sar sarb rst vcm vdd 0 sar_load

@@ -1,10 +1,13 @@
-Ludra gain at 50 kHz relative to DC, a 50 kHz tone on a DC level
+Ludra gain at 50 kHz relative to DC: -0.2 V until 40 us, then a 50 kHz tone of 0.2 V on +0.2 V
 .include benches/frame.spice
 .include benches/sources.spice
 ven en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vtest test_s 0 0
-vinp inp_s 0 sin({vdd/2+0.1} 0.1 50k 0 0 0)
-vinn inn_s 0 sin({vdd/2-0.1} 0.1 50k 0 0 180)
+* the DC step lets the post cancel the output offset from the DC gain
+vinp inp_s inp_d sin({vdd/2} 0.1 50k 40u 0 0)
+vinn inn_s inn_d sin({vdd/2} 0.1 50k 40u 0 180)
+vinpd inp_d 0 pwl(0 -0.1 40u -0.1 40.002u 0.1)
+vinnd inn_d 0 pwl(0 0.1 40u 0.1 40.002u -0.1)
 
 .control
 set num_threads=1

@@ -1,10 +1,11 @@
 * First integrator: OTA1, its CMFB, switches and ludra_cap1; samples in phi1, transfers in phi2
-.subckt ludra_int1 inp inn v2p v2n trefp trefn v1p v1n vcm vcmi ibp ibn
+.subckt ludra_int1 inp inn v2p v2n trefp trefn v1p v1n o1p o1n vcm vcmi ibp ibn
 + phi1 phi1b phi2 phi2b pre preb s1t t1t s1b s1bb r1b r1bb s1in s1inb
 + s1tp s1tpb s1tn s1tnb s1tq t1tq s1bq s1bqb r1bq r1bqb vdd vss
 
-* OTA and common-mode loop (gp is the virtual ground that feeds v1p)
-xota gn gp v1p v1n cmc vcmb ibp ibn vdd vss ludra_ota
+* OTA and common-mode loop (gp is the virtual ground that feeds v1p). The OTA drives o1p and o1n,
+* which the level above ties to v1p and v1n; the loops bench opens them there to inject.
+xota gn gp o1p o1n cmc vcmb ibp ibn vdd vss ludra_ota
 xcmfb v1p v1n vcm vcmb cmc phi2 phi2b phi1 phi1b pre preb vdd vss ludra_cmfb
 
 xcap tinp binp tinn binn tfbp bfbp tfbn bfbn tqap bqap tqan bqan tqbp bqbp tqbn bqbn

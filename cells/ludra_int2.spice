@@ -1,8 +1,9 @@
 * Second integrator: OTA2, its CMFB, switches and ludra_cap2; samples v1 in phi2, transfers in phi1
-.subckt ludra_int2 v1p v1n v2p v2n vcm vcmi ibp ibn
+.subckt ludra_int2 v1p v1n v2p v2n o2p o2n vcm vcmi ibp ibn
 + phi1 phi1b phi2 phi2b pre preb s2t t2t s2b s2bb r2b r2bb vdd vss
 
-xota hn hp v2p v2n cmc vcmb ibp ibn vdd vss ludra_ota
+* The OTA drives o2p and o2n, which the level above ties to v2p and v2n; the loops bench opens them there.
+xota hn hp o2p o2n cmc vcmb ibp ibn vdd vss ludra_ota
 xcmfb v2p v2n vcm vcmb cmc phi1 phi1b phi2 phi2b pre preb vdd vss ludra_cmfb
 
 xcap tap bap tan ban hp v2p hn v2n ludra_cap2

@@ -7,11 +7,11 @@ xclock clk en test dec decb phi1 phi1b phi2 phi2b s1t t1t s1b s1bb r1b r1bb s1in
 + s1tp s1tpb s1tn s1tnb s1tq t1tq s1bq s1bqb r1bq r1bqb s2t t2t s2b s2bb r2b r2bb
 + pre preb tact cclk vdd vss ludra_clkgen
 
-xint1 inp inn outp outn trefp trefn v1p v1n vcm vcmi ibp1 ibn1
+xint1 inp inn outp outn trefp trefn v1p v1n v1p v1n vcm vcmi ibp1 ibn1
 + phi1 phi1b phi2 phi2b pre preb s1t t1t s1b s1bb r1b r1bb s1in s1inb
 + s1tp s1tpb s1tn s1tnb s1tq t1tq s1bq s1bqb r1bq r1bqb vdd vss ludra_int1
 
-xint2 v1p v1n outp outn vcm vcmi ibp2 ibn2
+xint2 v1p v1n outp outn outp outn vcm vcmi ibp2 ibn2
 + phi1 phi1b phi2 phi2b pre preb s2t t2t s2b s2bb r2b r2bb vdd vss ludra_int2
 
 xcomp v1p v1n cclk tact dec decb vdd vss ludra_comp

@@ -63,13 +63,18 @@ def thd_dbc(t, y, f, harmonics=7):
     return 20 * np.log10(distortion / fundamental), fit
 
 
-def gain_relative_db(t, u, y, f, harmonics=3):
-    """Gain at f relative to the gain at DC, from fits of input u and output y (a tone on a DC level)."""
+def gain_relative_db(t, u, y, f, u_ref, y_ref, harmonics=3):
+    """Gain at f relative to the gain at DC, from fits of input u and output y (a tone on a DC level).
+
+    The DC gain is the change of the output's mean over the change of the input's mean from a
+    settled reference level (u_ref, y_ref) to the tone's DC level, so an output offset cancels.
+    """
     fit_u = sine_fit(t, u, f, harmonics)
     fit_y = sine_fit(t, y, f, harmonics)
-    if abs(fit_u["dc"]) < 1e-6 or fit_u["amplitude"][0] < 1e-6:
-        raise WaveformError("the input has no DC level or no tone to refer the gain to")
-    gain_dc = fit_y["dc"] / fit_u["dc"]
+    step = fit_u["dc"] - u_ref
+    if abs(step) < 1e-6 or fit_u["amplitude"][0] < 1e-6:
+        raise WaveformError("the input has no DC step or no tone to refer the gain to")
+    gain_dc = (fit_y["dc"] - y_ref) / step
     gain_f = fit_y["amplitude"][0] / fit_u["amplitude"][0]
     if gain_dc <= 0:
         raise WaveformError(f"the DC gain {gain_dc:.4g} is not positive")

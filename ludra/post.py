@@ -53,12 +53,15 @@ def dcgain(table):
 
 
 def response(table):
+    """A settled reference level from 30 to 40 us, then from 40 us a tone on another DC level."""
     f = 50e3
-    start, stop = 60e-6, 120e-6
+    _, y_ref = sampled(table, "vod", 30e-6, 40e-6)
+    _, u_ref = sampled(table, "vid", 30e-6, 40e-6)
+    start, stop = 80e-6, 120e-6
     measure.whole_periods(start, stop, f)
     instants, y = sampled(table, "vod", start, stop)
     _, u = sampled(table, "vid", start, stop)
-    g, gain_dc, gain_f = measure.gain_relative_db(instants, u, y, f)
+    g, gain_dc, gain_f = measure.gain_relative_db(instants, u, y, f, np.mean(u_ref), np.mean(y_ref))
     out("g50k_db", g)
     out("gdc_db", 20 * np.log10(gain_dc))
 
@@ -79,6 +82,25 @@ def worst_margin(margins):
     if not margins:
         raise WaveformError("no phase margin was measured")
     return min(margins)
+
+
+def loops(folder):
+    """Phase margins of each OTA's differential and common-mode loop, the worst over both phases."""
+    names = {"dm": "pm", "cm": "pmcm"}
+    for k in (1, 2):
+        for mode, figure in names.items():
+            margins = []
+            for phase in (1, 2):
+                ratios = []
+                for injection in ("v", "i"):
+                    f, re, im = need(read_table(folder / f"loops_{phase}_{k}_{mode}_{injection}.txt"),
+                                     "frequency", "re", "im")
+                    ratios.append(re + 1j * im)
+                margin, crossing = measure.phase_margin(f, measure.loop_gain(*ratios))
+                out(f"{figure}{k}_phi{phase}_deg", margin, 4)
+                out(f"f{mode}{k}_phi{phase}_mhz", crossing * 1e-6, 4)
+                margins.append(margin)
+            out(f"{figure}{k}_deg", worst_margin(margins), 4)
 
 
 def edge_time(t, signal, level, rising, after):
@@ -147,7 +169,7 @@ def times(table):
     """Benches that print their own figures and only need their run times read."""
 
 
-BENCHES = {"times": times, "dcgain": dcgain, "response": response, "thd": thd, "wakeup": wakeup,
+BENCHES = {"times": times, "loops": loops, "dcgain": dcgain, "response": response, "thd": thd, "wakeup": wakeup,
            "startup": startup, "selftest": selftest}
 
 
@@ -159,7 +181,9 @@ def main(argv=None):
     bench = argv[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if bench != "times":
+        if bench == "loops":
+            loops(folder)
+        elif bench != "times":
             BENCHES[bench](read_table(folder / f"{bench}.txt"))
         cpu_times(folder)
     except WaveformError as error:

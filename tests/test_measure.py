@@ -92,18 +92,35 @@ def test_gain_catches_a_factor_of_two():
     t = np.arange(120) * 500e-9
     u = 0.2 + 0.2 * np.sin(2 * np.pi * 50e3 * t)
     y = 0.2 + 0.1 * np.sin(2 * np.pi * 50e3 * t + 1)
-    g, gain_dc, gain_f = measure.gain_relative_db(t, u, y, 50e3)
+    g, gain_dc, gain_f = measure.gain_relative_db(t, u, y, 50e3, -0.2, -0.2)
     assert g == pytest.approx(-6.0206, abs=1e-3)
     assert gain_dc == pytest.approx(1.0)
     y_dc_half = 0.1 + 0.2 * np.sin(2 * np.pi * 50e3 * t)
-    assert measure.gain_relative_db(t, u, y_dc_half, 50e3)[0] == pytest.approx(6.0206, abs=1e-3)
+    assert measure.gain_relative_db(t, u, y_dc_half, 50e3, -0.2, -0.1)[0] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_gain_ignores_an_output_offset():
+    t = np.arange(120) * 500e-9
+    u = 0.2 + 0.2 * np.sin(2 * np.pi * 50e3 * t)
+    y = 0.2 + 0.15 * np.sin(2 * np.pi * 50e3 * t)
+    clean = measure.gain_relative_db(t, u, y, 50e3, -0.2, -0.2)[0]
+    assert measure.gain_relative_db(t, u, y + 0.03, 50e3, -0.2, -0.2 + 0.03)[0] == pytest.approx(clean, abs=1e-9)
+    # an offset seen in the tone alone would read as a DC gain 7.5 % high, 0.63 dB
+    assert measure.gain_relative_db(t, u, y + 0.03, 50e3, -0.2, -0.2)[0] == pytest.approx(clean - 0.6282, abs=1e-3)
 
 
 def test_gain_rejects_inverted_output():
     t = np.arange(120) * 500e-9
     u = 0.2 + 0.2 * np.sin(2 * np.pi * 50e3 * t)
     with pytest.raises(WaveformError, match="not positive"):
-        measure.gain_relative_db(t, u, -u, 50e3)
+        measure.gain_relative_db(t, u, -u, 50e3, -0.2, 0.2)
+
+
+def test_gain_needs_a_dc_step():
+    t = np.arange(120) * 500e-9
+    u = 0.2 + 0.2 * np.sin(2 * np.pi * 50e3 * t)
+    with pytest.raises(WaveformError, match="no DC step"):
+        measure.gain_relative_db(t, u, u, 50e3, 0.2, 0.2)
 
 
 # settling time

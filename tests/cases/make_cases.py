@@ -38,11 +38,11 @@ def tone():
 
 
 def ideal_response():
-    """A DC level with a 50 kHz tone through the ideal difference equations of the unit set."""
+    """-0.2 V until 40 us, then a 50 kHz tone on 0.2 V, through the ideal difference equations of the unit set."""
     k_in, k_fb, k_q, k_a = UnitSet().coefficients()
     clocks = 240
     n = np.arange(clocks)
-    u = 0.2 + 0.2 * np.sin(2 * np.pi * 50e3 * n * T_CLOCK)
+    u = np.where(n < 80, -0.2, 0.2 + 0.2 * np.sin(2 * np.pi * 50e3 * (n - 80) * T_CLOCK))
     v1 = v2 = 0.0
     v2_record = np.zeros(clocks)
     for k in range(clocks):

@@ -1,0 +1,39 @@
+# Ludra: every job of the project.
+#   make -j8 typical  the whole filter at tt, each bench once, figures printed (no mismatch samples)
+#   make test         the measurement code's tests
+#   make signoff      signoff run, whole: every row at every corner and sample, and the faults
+#   make blocks       the block benches at tt (no row uses them, so signoff run leaves them out)
+#   make bench B=thd C=ss_cold   one bench at one corner
+#   make cells        regenerates the generated cells (capacitor arrays, clock generator)
+
+PYTHON ?= python3
+CONFIG := signoff/ludra.toml
+WHOLE := dcgain response thd wakeup supply loops startup selftest
+BLOCKS := ota_ac cmfb_tran ota_wake bias_wake tg_ron swn_ron caps comp_decision clkgen_phases
+B ?= response
+C ?= tt
+
+.PHONY: deps typical test signoff blocks bench cells $(WHOLE) $(BLOCKS)
+
+deps:
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+typical: $(WHOLE)
+
+$(WHOLE) $(BLOCKS): deps
+	signoff sim $(CONFIG) $@ --corner $(C) --samples 0
+
+blocks: $(BLOCKS)
+
+bench: deps
+	signoff sim $(CONFIG) $(B) --corner $(C)
+
+signoff: deps
+	signoff run $(CONFIG)
+
+cells:
+	$(PYTHON) tools/gen_caps.py
+	$(PYTHON) tools/gen_clkgen.py

@@ -1,0 +1,106 @@
+Design review of the Ludra plan: the project's table
+=====================================================
+
+The findings R1 to R11 come from the review of the plan that was made before any circuit was
+drawn; the cases S1 and S2 come from a second review of the plan. For each: what fails, how bad it
+is, what was done, and which bench, row or test covers it now. Where the covering part is not built
+yet, the table says so, and the part stands on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The test loop stalls on a few millivolts of comparator or OTA2 offset, or does not start
+       when the held decision matches the output's sign.
+     - serious
+     - Cq is 13 units in normal mode and 8 in test mode (ludra_int1, the qb part parked); test
+       reference 0.35 V differential (trefp, trefn); precharge at test entry (ludra_clkgen's
+       tedge); the comparator strobes at the end of phi2 (cclk) and steers the next phi1.
+     - tests/test_measure.py, test_relay_loop_stalls_outside_offset_window (ideal loop: 46 clocks
+       from -50 to +60 mV). The selftest bench shows the oscillation on transistors. The row
+       selftest_mismatch needs the judge's pass flag and comes with the judge (pending).
+   * - R2
+     - The test run ends before the judge is done.
+     - serious
+     - The judge waits one period, counts 16, and ends every test after 2,048 clocks; the
+       selftest run is 500 us.
+     - The selftest bench runs 500 us now and prints the period in clocks. The judge and its
+       logic bench's no-oscillation and slow-oscillation cases are not built yet (pending).
+   * - R3
+     - Shorted integrating capacitors put the OTA inputs near vdd/2 at wake-up.
+     - serious
+     - In power-down and until the ready chain releases, the OTA-side plates are held at vcmi
+       and the outputs at vcm (ludra_int1, ludra_int2, ludra_cmfb, pre); the CMFB capacitors
+       are preset.
+     - The wakeup bench prints vicm1_v and vicm2_v at release and the startup bench the ready
+       time, at every corner of the rows wake_up and start_up. At tt the inputs sit at 0.58 V at
+       release against 0.44 V in operation: vcmi has not settled when pre falls (design notes).
+   * - R4
+     - The noise budget left out paths; 175 to 195 uVrms at ff_hot with the first unit set.
+     - serious
+     - Unit set Cin = Cfb = 12, Cq = 13, CI1 = 65, Ca = 15, CI2 = 125 units of 50 fF, in
+       ludra_cap1 and ludra_cap2.
+     - The row noise comes from the model, which is not built yet (pending).
+   * - R5
+     - The stated unit counts could not give -3 dB at 50 kHz.
+     - minor
+     - The unit set of R4: -3.00 dB, f0 50.1 kHz, Q 0.705 in the ideal z-domain response.
+     - tests/test_measure.py, test_unit_set_response; on transistors the rows gain_50k,
+       lowpass_typ and gain_50k_mismatch.
+   * - R6
+     - Period sensitivities were wrong; periods need not be even.
+     - minor
+     - Test period 46 clocks; the judge counts 16 periods of any length.
+     - The selftest bench prints period_clocks. The model's agreement row model_fosc and its
+       distance to a step edge come with the model (pending).
+   * - R7
+     - vcmi was put on the bottom plates while sampling.
+     - minor
+     - vcmi on the top plates in sampling (ludra_int1, ludra_int2).
+     - The netlists as written; the gain rows on transistors.
+   * - R8
+     - One extra clock of comparator delay locks the loop into a 1 MHz chatter.
+     - minor
+     - The decision steers the next phi1; the decision time must fit inside the non-overlap gap
+       at ss_cold.
+     - Block benches comp_decision (2.1 ns at ss_cold) and clkgen_phases (gap 18.8 ns at
+       ss_cold), run by make, not by CI, as no row uses them. The selftest bench at ss_cold runs
+       in CI.
+   * - R9
+     - The judge could wrap its count and never end without oscillation.
+     - minor
+     - Saturating count and the 2,048-clock timeout.
+     - Logic bench, not built yet (pending).
+   * - R10
+     - The power-down budget left out the judge's leakage.
+     - minor
+     - The judge's clock is gated off outside test mode; its leakage goes into the datasheet.
+     - Datasheet, not written yet; the judge is pending.
+   * - R11
+     - The CI estimate left out faults and a 2-core machine.
+     - minor
+     - Planted circuit faults aim at short rows (the first one at loops); each bench prints its
+       CPU time.
+     - The CI log and the README's table of measured run times.
+   * - S1
+     - Standard-threshold transmission gates do not conduct over the signal range at ss_cold
+       (1.06 V on a 1.62 V supply), so settling fails there first.
+     - serious
+     - Low-threshold nfet and pfet in ludra_tg for every switch carrying input, output or vcm
+       levels; standard nfet switches (ludra_swn) only at the 0.45 V top plates.
+     - The project's row tg_ron_swing (tg_ron bench, worst on-resistance from 0.45 to 1.15 V at
+       every corner, at most 10 kohm; 2.71 kohm at ss_cold).
+   * - S2
+     - A repeated test can return the previous verdict, and an aborted one leaves a partial
+       count, because the judge's clock stops while test is low.
+     - serious
+     - Rule for the judge: cleared asynchronously while test is low, released through a
+       synchroniser, verdict read while test is high (Ludra judge description, Mode changes).
+     - Repeated-test and aborted-test cases of the logic bench; the judge is not built yet
+       (pending).
