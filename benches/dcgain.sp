@@ -8,14 +8,15 @@ vinn inn_s 0 pwl(0 {vdd/2-0.25} 50u {vdd/2-0.25} 50.002u {vdd/2+0.25})
 
 .control
 set num_threads=1
-save outp outn inp_s inn_s
+save outp outn inp_s inn_s xdut.pre
 tran 10n 100u 0 20n
 let vod = v(outp) - v(outn)
 let vid = v(inp_s) - v(inn_s)
-linearize vod vid
+let pre = v(xdut.pre)
+linearize vod vid pre
 set wr_singlescale
 set wr_vecnames
-wrdata dcgain.txt vod vid
+wrdata dcgain.txt vod vid pre
 echo "sim_us = 100"
 rusage everything
 .endc

@@ -11,14 +11,15 @@ vinnd inn_d 0 pwl(0 0.1 40u 0.1 40.002u -0.1)
 
 .control
 set num_threads=1
-save outp outn inp_s inn_s
+save outp outn inp_s inn_s xdut.pre
 tran 10n 120u 0 20n
 let vod = v(outp) - v(outn)
 let vid = v(inp_s) - v(inn_s)
-linearize vod vid
+let pre = v(xdut.pre)
+linearize vod vid pre
 set wr_singlescale
 set wr_vecnames
-wrdata response.txt vod vid
+wrdata response.txt vod vid pre
 echo "sim_us = 120"
 rusage everything
 .endc

@@ -5,22 +5,23 @@ vclkraw clkraw 0 pulse(0 1 250n 2n 2n 248n 500n)
 bclk clk_s 0 v = v(vdd_s) * v(clkraw)
 ben en_s 0 v = v(vdd_s)
 vtest test_s 0 0
-binp inp_s 0 v = v(vdd_s) * (0.5 + 0.125 / {vdd})
-binn inn_s 0 v = v(vdd_s) * (0.5 - 0.125 / {vdd})
+binp inp_s 0 v = v(vdd_s) * (0.5 + 0.25 / {vdd})
+binn inn_s 0 v = v(vdd_s) * (0.5 - 0.25 / {vdd})
 btrefp trefp_s 0 v = v(vdd_s) * (0.5 + 0.175 / {vdd})
 btrefn trefn_s 0 v = v(vdd_s) * (0.5 - 0.175 / {vdd})
 
 .control
 set num_threads=1
-save outp outn vcm
+save outp outn vcm xdut.pre
 tran 10n 80u 0 20n
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2
 let vcm = v(vcm)
-linearize vod vocm vcm
+let pre = v(xdut.pre)
+linearize vod vocm vcm pre
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt vod vocm vcm
+wrdata startup.txt vod vocm vcm pre
 echo "sim_us = 80"
 rusage everything
 .endc

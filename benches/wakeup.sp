@@ -3,8 +3,8 @@ Ludra wake-up from enable with 0.5 V differential at the input
 .include benches/sources.spice
 ven en_s 0 pwl(0 0 5u 0 5.002u {vdd})
 vtest test_s 0 0
-vinp inp_s 0 {vdd/2+0.125}
-vinn inn_s 0 {vdd/2-0.125}
+vinp inp_s 0 {vdd/2+0.25}
+vinn inn_s 0 {vdd/2-0.25}
 
 .control
 set num_threads=1

@@ -21,7 +21,8 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
      - serious
      - Cq is 13 units in normal mode and 8 in test mode (ludra_int1, the qb part parked); test
        reference 0.35 V differential (trefp, trefn); precharge at test entry (ludra_clkgen's
-       tedge); the comparator strobes at the end of phi2 (cclk) and steers the next phi1.
+       tedge); the comparator strobes at the end of phi2 (cclk) and steers the next phi1; the
+       first phi1 of a test uses the preset decision (strobe enable sen in ludra_clkgen).
      - tests/test_measure.py, test_relay_loop_stalls_outside_offset_window (ideal loop: 46 clocks
        from -50 to +60 mV). The selftest bench shows the oscillation on transistors. The row
        selftest_mismatch needs the judge's pass flag and comes with the judge (pending).
@@ -68,7 +69,8 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
      - One extra clock of comparator delay locks the loop into a 1 MHz chatter.
      - minor
      - The decision steers the next phi1; the decision time must fit inside the non-overlap gap
-       at ss_cold.
+       at ss_cold. The strobe falls at the end of phi2 only once the enable sen has seen a whole
+       phi2 of the test (design notes).
      - Block benches comp_decision (2.1 ns at ss_cold) and clkgen_phases (gap 18.8 ns at
        ss_cold), run by make, not by CI, as no row uses them. The selftest bench at ss_cold runs
        in CI.

@@ -67,3 +67,22 @@ def relay_period_clocks(record, skip=400):
     if len(rising) < 3:
         return float("nan")
     return float(np.mean(np.diff(rising)))
+
+
+def main():
+    """Print the ideal response of the unit set and its test-mode loop."""
+    units = UnitSet()
+    f0, q = pole_f0_q(units)
+    print(f"unit set: {units}")
+    print(f"gain_50k_db = {gain_db(units, 50e3):.3f}")
+    print(f"gain_20k_db = {gain_db(units, 20e3):.3f}")
+    print(f"f0_khz = {f0 * 1e-3:.2f}")
+    print(f"q = {q:.3f}")
+    print(f"q_test = {pole_f0_q(units, test=True)[1]:.3f}")
+    record = relay_loop(units)
+    print(f"test_period_clocks = {relay_period_clocks(record)}")
+    print(f"test_v1_peak_v = {float(np.max(np.abs(record[400:, 0]))):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -40,7 +40,32 @@ def sampled(table, name, start, stop):
     return instants, measure.sample(t, y, instants)
 
 
+def precharge_count(table, expected_after_release=0):
+    """Check that the precharge released once and rose again only as often as the bench expects.
+
+    A rise of pre that the bench does not cause means that the ready chain was cleared: either a
+    fault of the circuit or a latch that the simulator flipped. Either way the figures of the run
+    are not those of a working filter, so the run fails.
+    """
+    t, pre = need(table, "time", "pre")
+    vdd = float(np.max(pre))
+    if vdd < 0.5:
+        raise WaveformError("pre never rose, so the precharge cannot be traced")
+    above = pre > vdd / 2
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falls) == 0:
+        raise WaveformError("the precharge never released")
+    release = falls[0] + 1
+    rises = np.nonzero(~above[release:-1] & above[release + 1:])[0] + release + 1
+    if len(rises) != expected_after_release:
+        when = ", ".join(f"{t[k] * 1e6:.2f}" for k in rises) or "never"
+        raise WaveformError(f"the precharge rose {len(rises)} times after its release (at {when} us), "
+                            f"where the bench expects {expected_after_release}")
+    return t[release]
+
+
 def dcgain(table):
+    precharge_count(table)
     _, y_pos = sampled(table, "vod", 40e-6, 50e-6)
     _, u_pos = sampled(table, "vid", 40e-6, 50e-6)
     _, y_neg = sampled(table, "vod", 90e-6, 100e-6)
@@ -55,6 +80,7 @@ def dcgain(table):
 def response(table):
     """A settled reference level from 30 to 40 us, then from 40 us a tone on another DC level."""
     f = 50e3
+    precharge_count(table)
     _, y_ref = sampled(table, "vod", 30e-6, 40e-6)
     _, u_ref = sampled(table, "vid", 30e-6, 40e-6)
     start, stop = 80e-6, 120e-6
@@ -68,6 +94,7 @@ def response(table):
 
 def thd(table):
     f = 20e3
+    precharge_count(table)
     start, stop = 100e-6, 200e-6
     if measure.whole_periods(start, stop, f) != 2:
         raise WaveformError("the THD window must hold exactly two periods")
@@ -114,6 +141,7 @@ def edge_time(t, signal, level, rising, after):
 
 
 def wakeup(table):
+    precharge_count(table)
     t, pre, en = need(table, "time", "pre", "en")
     vdd = float(np.max(en))
     t_en = edge_time(t, en, vdd / 2, True, 0.0)
@@ -130,6 +158,7 @@ def wakeup(table):
 
 def startup(table):
     t_ramp_end = 10e-6
+    precharge_count(table)
     t = need(table, "time")[0]
     instants, y = sampled(table, "vod", t_ramp_end, t[-1])
     _, cm = sampled(table, "vocm", t_ramp_end, t[-1])
@@ -142,6 +171,8 @@ def startup(table):
 
 
 def selftest(table):
+    # one precharge at test entry
+    precharge_count(table, expected_after_release=1)
     t, q, test = need(table, "time", "q", "test")
     vdd = float(np.max(test))
     t_test = edge_time(t, test, vdd / 2, True, 0.0)

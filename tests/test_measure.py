@@ -72,6 +72,26 @@ def test_garbled_waveforms_fail(name, message):
         read_table(CASES / name)
 
 
+# a precharge that the bench did not ask for voids the run
+
+def test_thd_with_a_second_precharge_fails():
+    with pytest.raises(WaveformError, match=r"rose 1 times after its release \(at 60\.0\d us\)"):
+        post.thd(read_table(CASES / "tone_reset.txt"))
+
+
+def test_wakeup_with_a_second_precharge_fails():
+    with pytest.raises(WaveformError, match="where the bench expects 0"):
+        post.wakeup(read_table(CASES / "step_reset.txt"))
+
+
+def test_selftest_needs_its_one_precharge():
+    # the same record is right for a bench that expects one precharge at test entry
+    table = read_table(CASES / "step_reset.txt")
+    assert post.precharge_count(table, expected_after_release=1) == pytest.approx(7e-6, abs=60e-9)
+    with pytest.raises(WaveformError, match="where the bench expects 1"):
+        post.precharge_count(read_table(CASES / "step_first_order.txt"), expected_after_release=1)
+
+
 def test_empty_file_fails(tmp_path):
     empty = tmp_path / "empty.txt"
     empty.write_text("")

@@ -27,14 +27,24 @@ def held(samples, clocks):
     return t, np.repeat(samples, round(T_CLOCK / STEP))
 
 
+def precharge(t, release=2e-6, again=None):
+    """The precharge as the filter drives it: high until release, and high again from `again` for 2 us."""
+    pre = np.where(t < release, 1.8, 0.0)
+    if again is not None:
+        pre = np.where((t >= again) & (t < again + 2e-6), 1.8, pre)
+    return pre
+
+
 def tone():
     """20 kHz, 0.5 V, second harmonic at -60 dBc and third at -70 dBc: THD -59.586 dBc."""
     t = np.arange(0, 200e-6 + STEP / 2, STEP)
     w = 2 * np.pi * 20e3
     y = 0.01 + 0.5 * np.sin(w * t) + 0.5e-3 * np.sin(2 * w * t + 0.3) + 0.5 * 10 ** (-70 / 20) * np.cos(3 * w * t)
-    write("tone_thd.txt", [t, y], ["time", "vod"])
+    pre = precharge(t)
+    write("tone_thd.txt", [t, y, pre], ["time", "vod", "pre"])
     keep = t <= 150e-6
-    write("tone_truncated.txt", [t[keep], y[keep]], ["time", "vod"])
+    write("tone_truncated.txt", [t[keep], y[keep], pre[keep]], ["time", "vod", "pre"])
+    write("tone_reset.txt", [t, y, precharge(t, again=60e-6)], ["time", "vod", "pre"])
 
 
 def ideal_response():
@@ -51,7 +61,7 @@ def ideal_response():
         v2_record[k] = v2
     t, vod = held(v2_record, clocks)
     _, vid = held(u, clocks)
-    write("response_ideal.txt", [t, vod, vid], ["time", "vod", "vid"])
+    write("response_ideal.txt", [t, vod, vid, precharge(t)], ["time", "vod", "vid", "pre"])
 
 
 def first_order_step():
@@ -65,11 +75,14 @@ def first_order_step():
           ["time", "vod", "en", "pre", "vicm1", "vicm2"])
     write("step_negative.txt", [t, -y, en, pre, 0.45 + 0 * t, 0.46 + 0 * t],
           ["time", "vod", "en", "pre", "vicm1", "vicm2"])
+    again = np.where((t >= 50e-6) & (t < 52e-6), 1.8, pre)
+    write("step_reset.txt", [t, y, en, again, 0.45 + 0 * t, 0.46 + 0 * t],
+          ["time", "vod", "en", "pre", "vicm1", "vicm2"])
 
 
 def garbled():
     text = (HERE / "tone_thd.txt").read_text().splitlines()
-    broken = text[:50] + ["1.0e-05 oops"] + text[51:]
+    broken = text[:50] + ["1.0e-05 oops 0"] + text[51:]
     (HERE / "tone_garbled.txt").write_text("\n".join(broken) + "\n")
     ragged = text[:60] + [text[60].split()[0]] + text[61:]
     (HERE / "tone_ragged.txt").write_text("\n".join(ragged) + "\n")

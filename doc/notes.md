@@ -46,11 +46,18 @@ schematic simulations at tt unless a corner is named.
 
 - **Simulator tolerances.** The first whole-filter transient took 868 CPU-seconds for 120 us at tt,
   7.2 s per simulated microsecond, 56,694 accepted time points; the CI estimate for all rows came
-  to 17 CPU-hours. On 10 us of the response bench, reltol = 3e-3 and trtol = 20 took 23 s against
-  63 s for the defaults, and moved the output at the sampling instants by at most 0.06 mV from a
-  run at reltol = 1e-4 (the defaults: 0.06 mV too). A larger maximum step (100 ns) moved it by
-  2.5 mV and was not taken. Fix: method=gear reltol=3e-3 trtol=20 in the configuration, about
-  2.6 CPU-seconds per simulated microsecond.
+  to 17 CPU-hours. On 10 us of the response bench, looser tolerances cut the analysis time from
+  63 s (defaults) to 23 s (reltol = 3e-3, trtol = 20) and moved the output at the sampling
+  instants by at most 0.06 mV from a run at reltol = 1e-4, as the defaults did. A larger maximum
+  step (100 ns) moved it by 2.5 mV and was not taken.
+- **A flip-flop flipped by the simulator.** With reltol = 3e-3 and trtol = 20, the dcgain bench at
+  tt read -2.94 dB and -144 mV of offset: the precharge had come back at 15.75 us and again at
+  26.2 us. The ready chain had been cleared, but en and enb never moved: ngspice took one 0.86 ns
+  step across a clock edge and converged on the other state of three master latches at once,
+  which no current in the circuit could cause. With the defaults, and with reltol = 2e-3 and
+  trtol = 10, the same 30 us ran with the chain intact. Fix: reltol = 2e-3, trtol = 10 (22.6 s on
+  the 10 us test, 0.05 mV from the reference), and every whole-filter post now traces pre and
+  fails a run in which the precharge rises where its bench does not raise it.
 - **Gain at 50 kHz read an output offset as gain.** The response bench first took the DC gain as
   the output's mean over the input's mean with a single 0.2 V level, so a few millivolts of output
   offset became a DC gain error: over six mismatch samples the figure spread from -3.59 to
@@ -61,3 +68,28 @@ schematic simulations at tt unless a corner is named.
   with no DC path; the first DC paths of 1e12 ohm stood against ngspice's gmin of 1e-12 S on each
   junction, so the operating point put both OTA outputs at vdd. Fix: 1 Gohm paths taken from the
   load side of the injection point.
+- **Wake-up and start-up inputs were half the specified step.** The wakeup and startup benches
+  first drove 0.25 V differential where their rows name 0.5 V. Fix: 0.5 V differential in both.
+- **Test loop never started: the first strobe came in the first phi1.** At tt the selftest run
+  toggled the decision every clock with v1 and v2 flat at zero. The strobe clock was
+  cclk = p2b and tact; tact rises at the start of phi1, so cclk rose at once and the comparator
+  decided on the precharged v1 of exactly 0 V, where the symmetric latch left both outputs low
+  and no reference was switched in. Gating with p2 instead did not help: the late p2 outlasts the
+  rise of ck by more than tact's delay. Fix (ludra_clkgen): a strobe enable sen, set while p2 is
+  high and ck is low with tact high, cleared at once when tact falls; cclk = p2b and sen. The
+  first phi1 of a test now uses the preset decision, and the first strobe falls at the end of the
+  first phi2.
+- **Comparator decisions that did not follow v1.** With the strobe fixed, decisions still
+  disagreed with the sign of v1 (up to 100 mV) in about half the clocks. ngspice crossed the
+  strobe edge in one 1.3 ns step: with gear the latch was held at its balance point for the whole
+  phase (op = on = 0.75 V), with the trapezoidal method it regenerated and then rang over to the
+  wrong side. The comp_decision bench, with a 20 ps step, had decided correctly. Fix (selftest
+  bench only): a source connected to nothing whose corners put breakpoints every 1 ns from 1 to
+  16 ns after each rising clock edge; 47 of 47 decisions then followed v1 and the loop ran at 46
+  clocks, for 37% more time points. Breakpoints every 0.5 ns cost 72% more and decided no better.
+- **vcm and vcmi not settled when the precharge releases (open).** The ready chain releases pre 4
+  clocks after en. At tt, vcm reaches only 0.74 V by then and the OTA inputs, held at vcmi, sit
+  at 0.58 V against 0.44 V in operation (0.66 V at ff_hot, 0.46 V at ss_cold): the vcm and vcmi
+  buffers charge about 20 pF of integrating capacitors through the precharge switches. Wake-up
+  (25.7 us) and start-up (21 to 22 us) still meet 50 us at every corner; a longer ready count or
+  stronger buffers are the candidates when wake-up is tightened.
