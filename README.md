@@ -40,9 +40,45 @@ CMFB. The ideal z-domain response of the unit set (`python3 -m ludra.ideal`): -3
 Schematic simulations at each corner of the specification, one run of one bench at one corner
 (`signoff sim signoff/ludra.toml BENCH --corner C --samples 0`, or with the mismatch samples
 where a row has them), with the configuration's simulator options (gear, reltol 2e-3,
-trtol 10). The whole-configuration run (`signoff run`) in CI judges the same rows again.
+trtol 10; the KLU solver was added after these runs and gave the same output). The whole-configuration run (`signoff run`) in CI judges the same rows again.
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| dc_gain | dcgain.gain_db | -0.3 to 0.3 dB | -0.001 | -0.002 | -0.001 | -0.001 |
+| gain_50k (lowpass_typ at tt) | response.g50k_db | -3.25 to -2.75 dB | -3.003 | -3.012 | -3.004 (a) | -3.003 |
+| wake_up | wakeup.wake_us | at most 50 us | 25.7 | 25.7 | 25.7 | 25.2 |
+| thd | thd.thd_dbc | at most -55 dBc | -88.4 | -76.4 | -84.7 (a) | -89.7 |
+| i_active | supply.iactive_ua | at most 320 uA, tt | 159.8 | | | |
+| i_powerdown | supply.ipd_ua | at most 3 uA, ff_hot | | | | 0.066 |
+| pm_ota1 | loops.pm1_deg | at least 60 deg | 84.6 | 89.1 | 86.2 | 83.3 |
+| pm_ota2 | loops.pm2_deg | at least 60 deg | 87.5 | 93.1 | 89.5 | 85.9 |
+| pm_cmfb1 | loops.pmcm1_deg | at least 60 deg | 84.0 | 85.1 | 86.3 | 83.2 |
+| pm_cmfb2 | loops.pmcm2_deg | at least 60 deg | 89.3 | 94.9 | 91.8 | 88.1 |
+| start_up | startup.ready_us | at most 50 us | 21.2 | 22.2 | 21.7 | 20.7 |
+| tg_ron_swing (own row) | tg_ron.ron_max_kohm | at most 10 kohm | 0.87 | 2.71 | 1.39 | 0.39 |
+
+Over six fixed-seed mismatch samples at tt: dc_gain_mismatch -0.0014 to -0.0002 dB;
+gain_50k_mismatch -3.005 to -3.000 dB; thd_mismatch -90.7 to -85.6 dBc in the four samples that
+had finished when this table was written (the other two run in CI); the stretch row offset,
+mean plus and minus three sigma, -13.0 to +16.0 mV. The stretch rows thd_stretch (-66 dBc) and
+wake_up_stretch (40 us) are met at every corner above.
+
+Not met, and on the pending list: noise and model_fosc (the model is not built), selftest_pass and
+selftest_mismatch (the judge, which makes the pass flag, is not built), and the judge's logic and
+flow rows.
+
+Test mode: the selftest bench (500 us, test raised at 5 us) prints the period of the oscillation
+in clocks (period_clocks, 46 in the ideal loop), fosc_khz, and the amplitudes of v1 and v2
+(amp_mv, amp2_mv); its pass flag waits for the judge.
+
+Where the figures come from: i_active and i_powerdown from `signoff sim signoff/ludra.toml supply
+--corner tt,ff_hot --samples 0`; the loops and tg_ron rows from one `signoff sim` of both benches
+at all four corners; the mismatch figures from `signoff sim ... BENCH --corner tt` with its
+samples; each other cell from `signoff sim ... BENCH --corner C --samples 0`. All are schematic
+simulations; the loops bench is an AC analysis with each phase's switches held, the others are
+transient runs of the whole filter with its clock generator. (a): run with the looser tolerances
+first tried (reltol 3e-3, trtol 20), before they were found to flip latches (design notes); CI
+runs every cell again with the configuration's tolerances.
 
 ## Sign-off
 
@@ -75,9 +111,28 @@ sign-off as CI does; `.ci/run` is the CI script.
 Each whole-filter bench prints its simulated time and the CPU time of its run (cpu_s). Measured
 at tt on this machine, one thread a run:
 
-RUN_TIMES
+| bench | simulated | CPU s at tt | CPU s, other corners | runs in `signoff run` |
+|---|---|---|---|---|
+| dcgain | 100 us | 377 to 420 | 407 to 562 | 4 corners + 6 samples |
+| response | 120 us | 462 | 329 to 498 | 4 corners + 6 samples |
+| thd | 200 us | 770 | 505 to 1013 | 4 corners + 6 samples |
+| wakeup | 80 us | 281 | 309 to 476 | 4 corners |
+| startup | 80 us | 317 | 332 to 473 | 4 corners |
+| supply | 60 us | 182 | 164 (ff_hot) | tt and ff_hot |
+| selftest | 500 us | see the CI log | see the CI log | 4 corners + 4 samples |
+| loops | AC | 10 | 10 | 4 corners, and 4 more for the planted fault |
+| tg_ron | DC | under 2 | under 2 | 4 corners |
 
-A whole `signoff run` runs RUN_COUNT.
+These were measured with four to eight runs sharing the eight cores. The architecture's estimate
+of 5 CPU-minutes for 400 us of whole-filter transient was low by a factor of two to three: a run
+costs 2.6 to 5 CPU-seconds a simulated microsecond, most of it in the device models of the clock
+generator's 426 transistors, two thirds of the filter's 655.
+
+A whole `signoff run` makes 60 runs. Without the selftest bench they come to about 5.7
+CPU-hours; the selftest bench's eight runs of 500 us, at 3 to 5 CPU-seconds a microsecond with
+its time-step guard, add 3.3 to 5.6 more, so CI takes well over an hour on this machine's eight
+cores. On a machine of two cores it would exceed CI's 120 minutes; a leaner clock generator is
+the first saving to make.
 
 ## Files
 
