@@ -15,7 +15,9 @@ rtrefn trefn_s trefn 1k
 iref 0 ibias 10u
 rref ibias 0 10meg
 
-xdut vdd 0 inp inn outp outn clk en test ibias trefp trefn vcm ludra_top
+xdut vdd 0 inp inn outp outn clk en test ibias trefp trefn vcm cmp ludra_top
+* the judge is not built yet: cmp carries the load of its synchroniser input and a short wire
+ccmp cmp 0 5f
 
 * SAR sampling load: tracks in phi2, is reset to vcm in phi1 as after a conversion
 vsar sar 0 pulse(0 {vdd} 10n 1n 1n 234n 500n)

@@ -15,9 +15,9 @@ rguard guard 0 1k
 
 .control
 set num_threads=1
-save outp outn test xdut.dec xdut.v1p xdut.v1n xdut.pre
+save outp outn test cmp xdut.v1p xdut.v1n xdut.pre
 tran 10n 500u 0 20n
-let q = v(xdut.dec)
+let q = v(cmp)
 let test = v(test)
 let v1d = v(xdut.v1p) - v(xdut.v1n)
 let v2d = v(outp) - v(outn)

@@ -1,9 +1,9 @@
 * Ludra filter top level
-.subckt ludra_top vdd vss inp inn outp outn clk en test ibias trefp trefn vcm
+.subckt ludra_top vdd vss inp inn outp outn clk en test ibias trefp trefn vcm cmp
 
 xbias ibias en ibp1 ibn1 ibp2 ibn2 vcm vcmi vdd vss ludra_bias
 
-xclock clk en test dec decb phi1 phi1b phi2 phi2b s1t t1t s1b s1bb r1b r1bb s1in s1inb
+xclock clk en test cmp decb phi1 phi1b phi2 phi2b s1t t1t s1b s1bb r1b r1bb s1in s1inb
 + s1tp s1tpb s1tn s1tnb s1tq t1tq s1bq s1bqb r1bq r1bqb s2t t2t s2b s2bb r2b r2bb
 + pre preb tact cclk vdd vss ludra_clkgen
 
@@ -14,12 +14,13 @@ xint1 inp inn outp outn trefp trefn v1p v1n v1p v1n vcm vcmi ibp1 ibn1
 xint2 v1p v1n outp outn outp outn vcm vcmi ibp2 ibn2
 + phi1 phi1b phi2 phi2b pre preb s2t t2t s2b s2bb r2b r2bb vdd vss ludra_int2
 
-xcomp v1p v1n cclk tact dec decb vdd vss ludra_comp
+* cmp, the comparator decision, steers the input capacitors and goes out to the judge
+xcomp v1p v1n cclk tact cmp decb vdd vss ludra_comp
 
 * estimated wire loads of the nets between blocks
 cw_vcm vcm vss 100f ; estimated wire load
 cw_vcmi vcmi vss 80f ; estimated wire load
-cw_dec dec vss 5f ; estimated wire load
+cw_cmp cmp vss 5f ; estimated wire load
 cw_decb decb vss 5f ; estimated wire load
 cw_cclk cclk vss 10f ; estimated wire load
 cw_tact tact vss 10f ; estimated wire load

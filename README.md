@@ -23,7 +23,7 @@ are not built, and every figure below comes from the schematic.
            +-------------------------------|---+   +--------------------------|--+
                                            |                                  |
                  ludra_comp (StrongARM + SR latch) <-- v1      Cfb samples v2 <+
-                         | dec
+                         | cmp (also a top-level output)
    clk, en, test --> ludra_clkgen: phi1/phi2 with early phases, precharge, tact, strobe
    ibias 10 uA ----> ludra_bias: OTA currents, vcm, vcmi, power-down
 ```
