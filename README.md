@@ -40,7 +40,7 @@ CMFB. The ideal z-domain response of the unit set (`python3 -m ludra.ideal`): -3
 Schematic simulations at each corner of the specification, one run of one bench at one corner
 (`signoff sim signoff/ludra.toml BENCH --corner C --samples 0`, or with the mismatch samples
 where a row has them), with the configuration's simulator options (gear, reltol 2e-3,
-trtol 10; the KLU solver was added after these runs and gave the same output). The whole-configuration run (`signoff run`) in CI judges the same rows again.
+trtol 10). The whole-configuration run (`signoff run`) in CI judges the same rows again.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|

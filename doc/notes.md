@@ -68,6 +68,12 @@ schematic simulations at tt unless a corner is named.
   with no DC path; the first DC paths of 1e12 ohm stood against ngspice's gmin of 1e-12 S on each
   junction, so the operating point put both OTA outputs at vdd. Fix: 1 Gohm paths taken from the
   load side of the injection point.
+- **KLU brought the flips back.** ngspice's KLU solver ran the 10 us test 12% faster with the same
+  output, but in a whole CI run with it the dcgain, thd and startup benches at ss_cold each traced
+  a precharge that nothing had raised (at 40.5, 95.3 and 69.5 us); about thirty whole-filter runs
+  without it, at every corner and over the mismatch samples, traced none. Fix: KLU left out.
+  The flip-flops stay a weak point of the simulation; a flip-flop whose nodes a long step cannot
+  carry to the other state is the lasting fix.
 - **Wake-up and start-up inputs were half the specified step.** The wakeup and startup benches
   first drove 0.25 V differential where their rows name 0.5 V. Fix: 0.5 V differential in both.
 - **Test loop never started: the first strobe came in the first phi1.** At tt the selftest run
