@@ -54,7 +54,7 @@ trtol 10). The whole-configuration run (`signoff run`) in CI judges the same row
 | pm_ota2 | loops.pm2_deg | at least 60 deg | 87.5 | 93.1 | 89.5 | 85.9 |
 | pm_cmfb1 | loops.pmcm1_deg | at least 60 deg | 84.0 | 85.1 | 86.3 | 83.2 |
 | pm_cmfb2 | loops.pmcm2_deg | at least 60 deg | 89.3 | 94.9 | 91.8 | 88.1 |
-| start_up | startup.ready_us | at most 50 us | 21.2 | 22.2 | 21.7 | 20.7 |
+| start_up | startup.ready_us | at most 50 us | 21.2 | 22.2 (b) | 21.7 | 20.7 |
 | tg_ron_swing (own row) | tg_ron.ron_max_kohm | at most 10 kohm | 0.87 | 2.71 | 1.39 | 0.39 |
 
 Over six fixed-seed mismatch samples at tt: dc_gain_mismatch -0.0014 to -0.0002 dB;
@@ -78,7 +78,8 @@ samples; each other cell from `signoff sim ... BENCH --corner C --samples 0`. Al
 simulations; the loops bench is an AC analysis with each phase's switches held, the others are
 transient runs of the whole filter with its clock generator. (a): run with the looser tolerances
 first tried (reltol 3e-3, trtol 20), before they were found to flip latches (design notes); CI
-runs every cell again with the configuration's tolerances.
+runs every cell again with the configuration's tolerances. (b): in CI the same bench at ss_cold
+traced a precharge that nothing had raised and gave no figure; the row is pending (design notes).
 
 ## Sign-off
 

@@ -72,8 +72,11 @@ schematic simulations at tt unless a corner is named.
   output, but in a whole CI run with it the dcgain, thd and startup benches at ss_cold each traced
   a precharge that nothing had raised (at 40.5, 95.3 and 69.5 us); about thirty whole-filter runs
   without it, at every corner and over the mismatch samples, traced none. Fix: KLU left out.
-  The flip-flops stay a weak point of the simulation; a flip-flop whose nodes a long step cannot
-  carry to the other state is the lasting fix.
+  The flip-flops stay a weak point of the simulation: without KLU, the CI run of the startup
+  bench at ss_cold still traced an unbidden precharge at 60.3 us (an earlier run of the same
+  bench at ss_cold, before the strobe enable was added to ludra_clkgen, had traced none), so
+  start_up is pending. A flip-flop whose nodes a long step cannot carry to the other state is the
+  lasting fix (open).
 - **Wake-up and start-up inputs were half the specified step.** The wakeup and startup benches
   first drove 0.25 V differential where their rows name 0.5 V. Fix: 0.5 V differential in both.
 - **Test loop never started: the first strobe came in the first phi1.** At tt the selftest run
