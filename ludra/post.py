@@ -15,6 +15,8 @@ from .wave import WaveformError, need, read_table
 
 # the output is valid at the end of phi2, 10 ns before clk rises
 PHI2_END = 240e-9
+# the comparator's decision steers the input capacitors in phi1, from 250 to 500 ns
+PHI1_READ = 400e-9
 
 
 def out(name, value, digits=5):
@@ -176,9 +178,11 @@ def selftest(table):
     t, q, test = need(table, "time", "q", "test")
     vdd = float(np.max(test))
     t_test = edge_time(t, test, vdd / 2, True, 0.0)
-    above = q > vdd / 2
-    rising = np.nonzero(above[1:] & ~above[:-1] & (t[1:] > t_test))[0]
-    rising_times = t[rising + 1]
+    # The decision is read once a clock, late in phi1, where the input switches use it; between
+    # strobes the SR latch can dip while the comparator regenerates, and such dips are no decisions.
+    instants = measure.sample_instants(t_test, t[-1], T_CLOCK, PHI1_READ)
+    above = measure.sample(t, q, instants) > vdd / 2
+    rising_times = instants[1:][above[1:] & ~above[:-1]]
     periods = len(rising_times) - 1
     out("periods", max(periods, 0))
     if periods < 4:

@@ -84,6 +84,17 @@ def test_wakeup_with_a_second_precharge_fails():
         post.wakeup(read_table(CASES / "step_reset.txt"))
 
 
+def test_selftest_period_ignores_latch_dips(capsys):
+    post.selftest(read_table(CASES / "selftest_glitch.txt"))
+    result = figures(capsys)
+    # 46 clocks a period, not the 1 clock of the dips
+    assert result["period_clocks"] == pytest.approx(46.0, abs=1e-6)
+    assert result["fosc_khz"] == pytest.approx(43.478, abs=1e-3)
+    assert result["amp_mv"] == pytest.approx(680, abs=1)
+    # sampled once a clock, the peak of a 46-clock sine can fall short by up to 0.23%
+    assert result["amp2_mv"] == pytest.approx(560, abs=2)
+
+
 def test_selftest_needs_its_one_precharge():
     # the same record is right for a bench that expects one precharge at test entry
     table = read_table(CASES / "step_reset.txt")

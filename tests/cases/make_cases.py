@@ -80,6 +80,24 @@ def first_order_step():
           ["time", "vod", "en", "pre", "vicm1", "vicm2"])
 
 
+def selftest_record():
+    """Test mode from 5 us: q a relay square wave of 46 clocks, changing 5 ns after clk rises, with a
+    dip to 0 for 50 ns early in every phi1 while q is high (the SR latch during regeneration);
+    v1 and v2 sines of 0.68 V and 0.56 V; one precharge at test entry."""
+    t = np.arange(0, 120e-6 + STEP / 2, STEP)
+    clocks = np.floor((t - 255e-9) / T_CLOCK)
+    q = np.where(np.mod(clocks, 46) < 23, 1.8, 0.0)
+    phase = np.mod(t, T_CLOCK)
+    q = np.where((q > 0) & (phase >= 300e-9) & (phase < 350e-9), 0.0, q)
+    test = np.where(t < 5e-6, 0.0, 1.8)
+    q = np.where(t < 6e-6, 1.8, q)
+    w = 2 * np.pi / (46 * T_CLOCK)
+    v1 = 0.68 * np.sin(w * t)
+    v2 = -0.56 * np.cos(w * t)
+    pre = precharge(t, again=5.5e-6)
+    write("selftest_glitch.txt", [t, q, test, v1, v2, pre], ["time", "q", "test", "v1d", "v2d", "pre"])
+
+
 def garbled():
     text = (HERE / "tone_thd.txt").read_text().splitlines()
     broken = text[:50] + ["1.0e-05 oops 0"] + text[51:]
@@ -93,4 +111,5 @@ if __name__ == "__main__":
     tone()
     ideal_response()
     first_order_step()
+    selftest_record()
     garbled()

@@ -69,7 +69,11 @@ flow rows.
 
 Test mode: the selftest bench (500 us, test raised at 5 us) prints the period of the oscillation
 in clocks (period_clocks, 46 in the ideal loop), fosc_khz, and the amplitudes of v1 and v2
-(amp_mv, amp2_mv); its pass flag waits for the judge.
+(amp_mv, amp2_mv); its pass flag waits for the judge. At tt (the CI run of the selftest bench,
+schematic, read again by the present post) the loop oscillates at 46 clocks in each of 20
+periods, 43.48 kHz, as the ideal loop does, with v1 at 681 mV and v2 at 556 mV peak, against
+0.68 V and 0.56 V in the ideal loop. That CI run's own post counted every rising edge of the
+decision and printed 13.4 clocks (design notes).
 
 Where the figures come from: i_active and i_powerdown from `signoff sim signoff/ludra.toml supply
 --corner tt,ff_hot --samples 0`; the loops and tg_ron rows from one `signoff sim` of both benches
@@ -120,7 +124,7 @@ at tt on this machine, one thread a run:
 | wakeup | 80 us | 281 | 309 to 476 | 4 corners |
 | startup | 80 us | 317 | 332 to 473 | 4 corners |
 | supply | 60 us | 182 | 164 (ff_hot) | tt and ff_hot |
-| selftest | 500 us | see the CI log | see the CI log | 4 corners + 4 samples |
+| selftest | 500 us | 3120 | see the CI log | 4 corners + 4 samples |
 | loops | AC | 10 | 10 | 4 corners, and 4 more for the planted fault |
 | tg_ron | DC | under 2 | under 2 | 4 corners |
 

@@ -96,6 +96,11 @@ schematic simulations at tt unless a corner is named.
   bench only): a source connected to nothing whose corners put breakpoints every 1 ns from 1 to
   16 ns after each rising clock edge; 47 of 47 decisions then followed v1 and the loop ran at 46
   clocks, for 37% more time points. Breakpoints every 0.5 ns cost 72% more and decided no better.
+- **Self-test period read from latch dips.** In CI the selftest post printed 13.4 clocks at tt:
+  it counted every rising edge of the decision, and the SR latch dips while the comparator
+  regenerates. v1 crossed zero every 46 clocks in all 20 periods. Fix: the post reads the
+  decision once a clock, late in phi1 where the input switches use it; the same waveform then
+  gives 46 clocks, 43.48 kHz. A test case with such dips holds it.
 - **vcm and vcmi not settled when the precharge releases (open).** The ready chain releases pre 4
   clocks after en. At tt, vcm reaches only 0.74 V by then and the OTA inputs, held at vcmi, sit
   at 0.58 V against 0.44 V in operation (0.66 V at ff_hot, 0.46 V at ss_cold): the vcm and vcmi
