@@ -72,7 +72,8 @@ in clocks (period_clocks, 46 in the ideal loop), fosc_khz, and the amplitudes of
 (amp_mv, amp2_mv); its pass flag waits for the judge. At tt (the CI run of the selftest bench,
 schematic, read again by the present post) the loop oscillates at 46 clocks in each of 20
 periods, 43.48 kHz, as the ideal loop does, with v1 at 681 mV and v2 at 556 mV peak, against
-0.68 V and 0.56 V in the ideal loop. That CI run's own post counted every rising edge of the
+0.68 V and 0.56 V in the ideal loop; the same holds at ss_hot and ff_hot, and at ss_cold two of
+20 periods are cut short by a stray decision (design notes). That CI run's own post counted every rising edge of the
 decision and printed 13.4 clocks (design notes).
 
 Where the figures come from: i_active and i_powerdown from `signoff sim signoff/ludra.toml supply

@@ -100,7 +100,11 @@ schematic simulations at tt unless a corner is named.
   it counted every rising edge of the decision, and the SR latch dips while the comparator
   regenerates. v1 crossed zero every 46 clocks in all 20 periods. Fix: the post reads the
   decision once a clock, late in phi1 where the input switches use it; the same waveform then
-  gives 46 clocks, 43.48 kHz. A test case with such dips holds it.
+  gives 46 clocks, 43.48 kHz. A test case with such dips holds it. Read the same way, the CI
+  waveforms give 46 clocks at ss_hot and ff_hot; at ss_cold 18 of 20 periods between v1's rising
+  zero crossings are 46 clocks and two are 43 and 44, where a stray decision (one lasting 3
+  clocks) cut a half period short; whether that is the comparator or the simulator's step across
+  the strobe is open.
 - **vcm and vcmi not settled when the precharge releases (open).** The ready chain releases pre 4
   clocks after en. At tt, vcm reaches only 0.74 V by then and the OTA inputs, held at vcmi, sit
   at 0.58 V against 0.44 V in operation (0.66 V at ff_hot, 0.46 V at ss_cold): the vcm and vcmi
