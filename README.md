@@ -90,8 +90,10 @@ traced a precharge that nothing had raised and gave no figure; the row is pendin
 
 Sign-off needs `signoff`, installed on the machine (see `signoff help`). `signoff run
 signoff/ludra.toml` simulates every row of the specification at every corner and mismatch sample,
-plants the faults, and ends with one line: only **SIGNOFF PASS** is signed off. Ludra now ends
-**SIGNOFF OPEN**: every failing row is on the pending list, signoff/pending, which CI prints.
+plants the faults, and ends with one line: only **SIGNOFF PASS** is signed off. The last whole run
+(CI, 94 minutes on eight cores) failed one row outside the pending list, start_up at ss_cold,
+which now stands on it, so Ludra should end **SIGNOFF OPEN**: every failing row is on the
+pending list, signoff/pending, which CI prints. That whole run has not been repeated since.
 That list holds the rows of the Python model (noise, model agreement), of the judge (pass flag,
 logic bench, reset test, flow), and the parts not built: the model, the judge, the drawn first
 integrator, three of the four planted faults and the datasheet.
