@@ -70,13 +70,12 @@ def first_order_step():
     tau = 4e-6
     y = np.where(t < 5e-6, 0.0, 0.5 * (1 - np.exp(-(t - 5e-6) / tau)))
     en = np.where(t < 5e-6, 0.0, 1.8)
-    pre = np.where(t < 7e-6, 1.8, 0.0)
+    pre = precharge(t, release=7e-6)
     write("step_first_order.txt", [t, y, en, pre, 0.45 + 0 * t, 0.46 + 0 * t],
           ["time", "vod", "en", "pre", "vicm1", "vicm2"])
     write("step_negative.txt", [t, -y, en, pre, 0.45 + 0 * t, 0.46 + 0 * t],
           ["time", "vod", "en", "pre", "vicm1", "vicm2"])
-    again = np.where((t >= 50e-6) & (t < 52e-6), 1.8, pre)
-    write("step_reset.txt", [t, y, en, again, 0.45 + 0 * t, 0.46 + 0 * t],
+    write("step_reset.txt", [t, y, en, precharge(t, release=7e-6, again=50e-6), 0.45 + 0 * t, 0.46 + 0 * t],
           ["time", "vod", "en", "pre", "vicm1", "vicm2"])
 
 
