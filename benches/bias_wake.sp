@@ -23,7 +23,7 @@ ckci kick kci 1p
 rkci kci vcmi 200
 
 * OTA-like diode loads with ammeters
-xdut ibias en p1 n1 p2 n2 vcm vcmi vdd vss ludra_bias
+xdut ibias en p1 n1 p2 n2 vcm vcmi bok vdd vss ludra_bias
 vmp1 p1d p1 0
 xlp1 p1d p1d vota vota sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vmp2 p2d p2 0

@@ -17,7 +17,7 @@ xinv decb dec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xinvp decb dec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * clock generator with 100 fF on every output
-xclk clk en test dec decb phi1 phi1b phi2 phi2b s1t t1t s1b s1bb r1b r1bb s1in s1inb s1tp s1tpb
+xclk clk en en test dec decb phi1 phi1b phi2 phi2b s1t t1t s1b s1bb r1b r1bb s1in s1inb s1tp s1tpb
 + s1tn s1tnb s1tq t1tq s1bq s1bqb r1bq r1bqb s2t t2t s2b s2bb r2b r2bb pre preb tact cclk vdd vss ludra_clkgen
 c1 phi1 0 100f
 c2 phi1b 0 100f

@@ -26,7 +26,7 @@ rinn inn_s inn 500
 vtrefp trefp 0 {vdd/2+0.175}
 vtrefn trefn 0 {vdd/2-0.175}
 
-xbias ibias en ibp1 ibn1 ibp2 ibn2 vcm vcmi vdd 0 ludra_bias
+xbias ibias en ibp1 ibn1 ibp2 ibn2 vcm vcmi bok vdd 0 ludra_bias
 xi1 inp inn v2p v2n trefp trefn v1p v1n o1p o1n vcm vcmi ibp1 ibn1
 + g1 g1b g2 g2b lo hi g1 g2 g1 g1b g2 g2b g1 g1b
 + lo hi lo hi g1 g2 g1 g1b g2 g2b vdd 0 ludra_int1

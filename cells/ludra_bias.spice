@@ -1,8 +1,12 @@
-.subckt ludra_bias ibias en ibp1 ibn1 ibp2 ibn2 vcm vcmi vdd vss
+.subckt ludra_bias ibias en ibp1 ibn1 ibp2 ibn2 vcm vcmi bok vdd vss
 
 * enable
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum drive, L 0.25 um against leakage
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum drive
+
+* bias valid (no detector yet: bok follows en)
+xbokp bok enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum drive, L 0.25 um against leakage
+xbokn bok enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum drive
 
 * Power-down dumps the reference into vss, so the diode gate (the pin) and every NMOS mirror go to zero.
 xshunt ibias enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA at a few mV

@@ -33,11 +33,4 @@ xppop outp preb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 p
 xnpon outn pre vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 1 kohm, 20 mV at 20 uA
 xppon outn preb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt minimum length, 2x nfet width
 xnpc cmc pre vcmb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gate load only
-
-* wire load
-cw_rop rop vss 2f ; estimated wire load
-cw_ron ron vss 2f ; estimated wire load
-cw_rcp rcp vss 2f ; estimated wire load
-cw_rcn rcn vss 2f ; estimated wire load
-
 .ends ludra_cmfb

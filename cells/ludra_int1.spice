@@ -58,28 +58,4 @@ xqbn_t tqbn gn t1tq vss ludra_swn
 * precharge of the integrating capacitors (outputs go to vcm in the CMFB)
 xgp_pre gp vcmi pre vss ludra_swn
 xgn_pre gn vcmi pre vss ludra_swn
-
-* estimated wire loads, including the bottom-plate parasitic of each MIM array
-cw_gp gp vss 25f ; estimated wire load
-cw_gn gn vss 25f ; estimated wire load
-cw_v1p v1p vss 40f ; estimated wire load
-cw_v1n v1n vss 40f ; estimated wire load
-cw_binp binp vss 15f ; estimated wire load
-cw_binn binn vss 15f ; estimated wire load
-cw_bfbp bfbp vss 15f ; estimated wire load
-cw_bfbn bfbn vss 15f ; estimated wire load
-cw_bqap bqap vss 12f ; estimated wire load
-cw_bqan bqan vss 12f ; estimated wire load
-cw_bqbp bqbp vss 8f ; estimated wire load
-cw_bqbn bqbn vss 8f ; estimated wire load
-cw_tinp tinp vss 5f ; estimated wire load
-cw_tinn tinn vss 5f ; estimated wire load
-cw_tfbp tfbp vss 5f ; estimated wire load
-cw_tfbn tfbn vss 5f ; estimated wire load
-cw_tqap tqap vss 4f ; estimated wire load
-cw_tqan tqan vss 4f ; estimated wire load
-cw_tqbp tqbp vss 3f ; estimated wire load
-cw_tqbn tqbn vss 3f ; estimated wire load
-cw_cmc cmc vss 5f ; estimated wire load
-cw_vcmb vcmb vss 5f ; estimated wire load
 .ends ludra_int1

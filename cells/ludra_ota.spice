@@ -38,17 +38,4 @@ xnpcs pcsmid vcmb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8
 xnpcc vbpc ibn pcsmid vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode density
 xpbhi pbmid vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; triode, sets top source Vsd
 xpblo vbpc vbpc pbmid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode density, 0.31 uA/um
-
-* wire load
-cw_tail tail vss 10f ; estimated wire load
-cw_foldp foldp vss 5f ; estimated wire load
-cw_foldn foldn vss 5f ; estimated wire load
-cw_topp topp vss 3f ; estimated wire load
-cw_topn topn vss 3f ; estimated wire load
-cw_vbpc vbpc vss 5f ; estimated wire load
-cw_nbmid nbmid vss 1f ; estimated wire load
-cw_pbmid pbmid vss 1f ; estimated wire load
-cw_cmbmid cmbmid vss 1f ; estimated wire load
-cw_pcsmid pcsmid vss 1f ; estimated wire load
-
 .ends ludra_ota

@@ -1,9 +1,9 @@
 * Ludra filter top level
 .subckt ludra_top vdd vss inp inn outp outn clk en test ibias trefp trefn vcm cmp
 
-xbias ibias en ibp1 ibn1 ibp2 ibn2 vcm vcmi vdd vss ludra_bias
+xbias ibias en ibp1 ibn1 ibp2 ibn2 vcm vcmi bok vdd vss ludra_bias
 
-xclock clk en test cmp decb phi1 phi1b phi2 phi2b s1t t1t s1b s1bb r1b r1bb s1in s1inb
+xclock clk en bok test cmp decb phi1 phi1b phi2 phi2b s1t t1t s1b s1bb r1b r1bb s1in s1inb
 + s1tp s1tpb s1tn s1tnb s1tq t1tq s1bq s1bqb r1bq r1bqb s2t t2t s2b s2bb r2b r2bb
 + pre preb tact cclk vdd vss ludra_clkgen
 
