@@ -106,6 +106,14 @@ def settle_time(t, y, start, band, final=None, final_window=10e-6):
     return t[last + 1] - start, final
 
 
+def periods_off(periods, tolerance=1.0):
+    """Number of periods that differ from the median period by more than the tolerance (in clocks)."""
+    periods = np.asarray(periods, dtype=float)
+    if len(periods) == 0:
+        raise WaveformError("no period to compare")
+    return int(np.sum(np.abs(periods - np.median(periods)) > tolerance + 1e-9))
+
+
 def loop_gain(tv, ti):
     """Return ratio from Middlebrook's voltage and current injection ratios."""
     tv = np.asarray(tv, dtype=complex)

@@ -153,9 +153,15 @@ def wakeup(table):
     out("final_mv", final * 1e3)
     release = edge_time(t, pre, vdd / 2, False, t_en)
     out("release_us", (release - t_en) * 1e6)
+    # OTA input common mode at release against its settled value in operation
+    errors = []
     for name in ("vicm1", "vicm2"):
         _, cm = need(table, "time", name)
-        out(f"{name}_v", float(np.interp(release, t, cm)))
+        at_release = float(np.interp(release, t, cm))
+        _, settled = sampled(table, name, t[-1] - 10e-6, t[-1])
+        out(f"{name}_v", at_release)
+        errors.append(abs(at_release - float(np.mean(settled))))
+    out("vicm_err_mv", 1e3 * max(errors))
 
 
 def startup(table):
@@ -194,6 +200,10 @@ def selftest(table):
     period = span / (periods - 1)
     out("fosc_khz", 1e-3 / period)
     out("period_clocks", period / T_CLOCK)
+    each = np.diff(rising_times[1:]) / T_CLOCK
+    out("period_min_clocks", np.min(each))
+    out("period_max_clocks", np.max(each))
+    out("periods_off", measure.periods_off(each))
     instants, v1 = sampled(table, "v1d", rising_times[1], rising_times[-1])
     _, v2 = sampled(table, "v2d", rising_times[1], rising_times[-1])
     out("amp_mv", 1e3 * (np.max(v1) - np.min(v1)) / 2)

@@ -95,6 +95,35 @@ def test_selftest_period_ignores_latch_dips(capsys):
     assert result["amp2_mv"] == pytest.approx(560, abs=2)
 
 
+def test_selftest_counts_a_period_cut_short(capsys):
+    post.selftest(read_table(CASES / "selftest_stray.txt"))
+    result = figures(capsys)
+    assert result["periods_off"] == 1
+    assert result["period_min_clocks"] == pytest.approx(43.0, abs=1e-6)
+    assert result["period_max_clocks"] == pytest.approx(46.0, abs=1e-6)
+
+
+def test_periods_off_tolerance():
+    assert measure.periods_off([46, 46, 47, 45, 46]) == 0
+    assert measure.periods_off([46, 46, 48, 46]) == 1
+    assert measure.periods_off([44, 46, 46, 46]) == 1
+    with pytest.raises(WaveformError, match="no period"):
+        measure.periods_off([])
+
+
+@pytest.mark.parametrize("name", ["step_cm_error.txt", "step_cm_error_swapped.txt"])
+def test_wakeup_common_mode_error_either_integrator(capsys, name):
+    post.wakeup(read_table(CASES / name))
+    result = figures(capsys)
+    # 140 mV on one integrator and 20 mV on the other: the worst is printed
+    assert result["vicm_err_mv"] == pytest.approx(140, abs=0.5)
+
+
+def test_wakeup_settled_common_mode_has_no_error(capsys):
+    post.wakeup(read_table(CASES / "step_first_order.txt"))
+    assert figures(capsys)["vicm_err_mv"] == pytest.approx(0, abs=1e-6)
+
+
 def test_selftest_needs_its_one_precharge():
     # the same record is right for a bench that expects one precharge at test entry
     table = read_table(CASES / "step_reset.txt")

@@ -77,6 +77,11 @@ def first_order_step():
           ["time", "vod", "en", "pre", "vicm1", "vicm2"])
     write("step_reset.txt", [t, y, en, precharge(t, release=7e-6, again=50e-6), 0.45 + 0 * t, 0.46 + 0 * t],
           ["time", "vod", "en", "pre", "vicm1", "vicm2"])
+    # OTA inputs 140 mV and 20 mV above their settled levels at release, settling in 1 us
+    fade = np.where(t < 7e-6, 1.0, np.exp(-(t - 7e-6) / 1e-6))
+    high, low = 0.44 + 0.14 * fade, 0.45 + 0.02 * fade
+    write("step_cm_error.txt", [t, y, en, pre, high, low], ["time", "vod", "en", "pre", "vicm1", "vicm2"])
+    write("step_cm_error_swapped.txt", [t, y, en, pre, low, high], ["time", "vod", "en", "pre", "vicm1", "vicm2"])
 
 
 def selftest_record():
@@ -95,6 +100,10 @@ def selftest_record():
     v2 = -0.56 * np.cos(w * t)
     pre = precharge(t, again=5.5e-6)
     write("selftest_glitch.txt", [t, q, test, v1, v2, pre], ["time", "q", "test", "v1d", "v2d", "pre"])
+    # a stray decision starts the fifth high half 3 clocks early, so the fourth period is 43 clocks
+    shifted = np.where(np.mod(clocks + 3, 46) < 23, 1.8, 0.0)
+    stray = np.where(clocks >= 4 * 46 - 3, shifted, q)
+    write("selftest_stray.txt", [t, stray, test, v1, v2, pre], ["time", "q", "test", "v1d", "v2d", "pre"])
 
 
 def garbled():
