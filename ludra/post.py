@@ -215,6 +215,7 @@ def times(table):
 
 
 BENCHES = {"times": times, "loops": loops, "dcgain": dcgain, "response": response, "thd": thd, "wakeup": wakeup,
+           "wakeup_late": wakeup,
            "startup": startup, "selftest": selftest}
 
 
