@@ -12,7 +12,7 @@ vinnd inn_d 0 pwl(0 0.1 40u 0.1 40.002u -0.1)
 .control
 set num_threads=1
 save outp outn inp_s inn_s xdut.pre
-tran 10n 120u 0 20n
+tran 10n 100u 0 20n
 let vod = v(outp) - v(outn)
 let vid = v(inp_s) - v(inn_s)
 let pre = v(xdut.pre)
@@ -20,7 +20,7 @@ linearize vod vid pre
 set wr_singlescale
 set wr_vecnames
 wrdata response.txt vod vid pre
-echo "sim_us = 120"
+echo "sim_us = 100"
 rusage everything
 .endc
 .end

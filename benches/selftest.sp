@@ -16,7 +16,7 @@ rguard guard 0 1k
 .control
 set num_threads=1
 save outp outn test cmp xdut.v1p xdut.v1n xdut.pre
-tran 10n 500u 0 20n
+tran 10n 427u 0 20n
 let q = v(cmp)
 let test = v(test)
 let v1d = v(xdut.v1p) - v(xdut.v1n)
@@ -26,7 +26,7 @@ linearize q test v1d v2d pre
 set wr_singlescale
 set wr_vecnames
 wrdata selftest.txt q test v1d v2d pre
-echo "sim_us = 500"
+echo "sim_us = 427"
 rusage everything
 .endc
 .end

@@ -9,14 +9,14 @@ vinn inn_s 0 sin({vdd/2} 0.25 20k 0 0 180)
 .control
 set num_threads=1
 save outp outn xdut.pre
-tran 10n 200u 0 20n
+tran 10n 145u 0 20n
 let vod = v(outp) - v(outn)
 let pre = v(xdut.pre)
 linearize vod pre
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt vod pre
-echo "sim_us = 200"
+echo "sim_us = 145"
 rusage everything
 .endc
 .end

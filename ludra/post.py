@@ -68,10 +68,10 @@ def precharge_count(table, expected_after_release=0):
 
 def dcgain(table):
     precharge_count(table)
-    _, y_pos = sampled(table, "vod", 40e-6, 50e-6)
-    _, u_pos = sampled(table, "vid", 40e-6, 50e-6)
-    _, y_neg = sampled(table, "vod", 90e-6, 100e-6)
-    _, u_neg = sampled(table, "vid", 90e-6, 100e-6)
+    _, y_pos = sampled(table, "vod", 37.5e-6, 42.5e-6)
+    _, u_pos = sampled(table, "vid", 37.5e-6, 42.5e-6)
+    _, y_neg = sampled(table, "vod", 80e-6, 85e-6)
+    _, u_neg = sampled(table, "vid", 80e-6, 85e-6)
     gain = (np.mean(y_pos) - np.mean(y_neg)) / (np.mean(u_pos) - np.mean(u_neg))
     if gain <= 0:
         raise WaveformError(f"DC gain {gain:.4g} is not positive")
@@ -85,7 +85,7 @@ def response(table):
     precharge_count(table)
     _, y_ref = sampled(table, "vod", 30e-6, 40e-6)
     _, u_ref = sampled(table, "vid", 30e-6, 40e-6)
-    start, stop = 80e-6, 120e-6
+    start, stop = 80e-6, 100e-6
     measure.whole_periods(start, stop, f)
     instants, y = sampled(table, "vod", start, stop)
     _, u = sampled(table, "vid", start, stop)
@@ -97,7 +97,7 @@ def response(table):
 def thd(table):
     f = 20e3
     precharge_count(table)
-    start, stop = 100e-6, 200e-6
+    start, stop = 45e-6, 145e-6
     if measure.whole_periods(start, stop, f) != 2:
         raise WaveformError("the THD window must hold exactly two periods")
     instants, y = sampled(table, "vod", start, stop)

@@ -42,7 +42,7 @@ def tone():
     y = 0.01 + 0.5 * np.sin(w * t) + 0.5e-3 * np.sin(2 * w * t + 0.3) + 0.5 * 10 ** (-70 / 20) * np.cos(3 * w * t)
     pre = precharge(t)
     write("tone_thd.txt", [t, y, pre], ["time", "vod", "pre"])
-    keep = t <= 150e-6
+    keep = t <= 120e-6
     write("tone_truncated.txt", [t[keep], y[keep], pre[keep]], ["time", "vod", "pre"])
     write("tone_reset.txt", [t, y, precharge(t, again=60e-6)], ["time", "vod", "pre"])
 
