@@ -19,8 +19,7 @@ xdut vdd 0 inp inn outp outn clk en test ibias trefp trefn vcm cmp ludra_top
 * the judge is not built yet: cmp carries the load of its synchroniser input and a short wire
 ccmp cmp 0 5f
 
-* SAR sampling load: tracks in phi2, is reset to vcm in phi1 as after a conversion
-vsar sar 0 pulse(0 {vdd} 10n 1n 1n 234n 500n)
-vsarb sarb 0 pulse({vdd} 0 10n 1n 1n 234n 500n)
-vrst rst 0 pulse(0 {vdd} 260n 1n 1n 228n 500n)
-xsar outp outn sar sarb rst vcm vdd 0 sar_load
+* SAR sampling load: tracks in phi2 and is reset to vcm in phi1, as after a conversion. Its
+* switches take the filter's own phases, as the SAR is clocked from the same clock; separate
+* sources put four more edges in every clock and cost 27% more time points.
+xsar outp outn xdut.phi2 xdut.phi2b xdut.phi1 vcm vdd 0 sar_load
