@@ -5,6 +5,7 @@
 #   make blocks       the block benches at tt (no row uses them, so signoff run leaves them out)
 #   make bench B=thd C=ss_cold   one bench at one corner
 #   make cells        regenerates the generated cells (capacitor arrays, clock generator)
+#   make layout       draws ludra_int1 into build/gds (make layout-png: its picture in doc/)
 
 PYTHON ?= python3
 CONFIG := signoff/ludra.toml
@@ -13,7 +14,7 @@ BLOCKS := ota_ac cmfb_tran ota_wake bias_wake tg_ron swn_ron caps comp_decision 
 B ?= response
 C ?= tt
 
-.PHONY: deps typical test signoff blocks bench cells $(WHOLE) $(BLOCKS)
+.PHONY: deps typical test signoff blocks bench cells layout layout-png $(WHOLE) $(BLOCKS)
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -37,3 +38,13 @@ signoff: deps
 cells:
 	$(PYTHON) tools/gen_caps.py
 	$(PYTHON) tools/gen_clkgen.py
+
+# The drawn first integrator and its picture; build/ holds the GDS, which is never committed.
+PYTHON_EXE ?= python3
+
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/ludra_int1.py build/gds/ludra_int1.gds
+
+layout-png: layout
+	klayout -zz -r layout/ludra_int1_png.py -rd gds=build/gds/ludra_int1.gds -rd png=doc/ludra_int1_layout.png

@@ -1,5 +1,4 @@
 * Ludra in its surroundings: source impedances, the filter, the SAR's sampling load
-.include cells/ludra_int1.spice
 .include cells/ludra_int2.spice
 .include cells/ludra_top.spice
 .include benches/sar_load.spice

@@ -11,7 +11,6 @@ Ludra loop gains: each OTA's differential and common-mode loop, in each phase, b
 * keeps. With about 1 pF that path fades above 160 Hz, far below the crossings near 10 MHz; it is
 * not 1e12 ohm because ngspice's gmin of 1e-12 S across each junction would halve its level.
 
-.include cells/ludra_int1.spice
 .include cells/ludra_int2.spice
 .include benches/sar_load.spice
 
