@@ -12,7 +12,7 @@ LAYERS = {
 # unit sizes and pitches (um)
 GAP = 0.6            # diffusion to diffusion in one well
 GAP_WELL = 2.5       # nmos to pmos
-GAP_NWELLS = 3.0     # two nwells on different nets
+GAP_NWELLS = 3.0     # nwell to nwell
 TRACK = 0.8          # routing channel pitch, 0.4 um met3 tracks
 CONTACT = 0.36       # licon and mcon pitch along a column
 UNIT = 4.85          # capacitor unit, cap_mim_m3_1 w = l
@@ -34,10 +34,10 @@ def square(layer, x, y, size):
     box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-# Transistor row. Each strip is one diffusion: its terminals (source/drain columns) alternate with
-# its gates, so "a b c" with gates "g h" are two devices sharing b. Kinds: n, p, and their lvt
-# versions nl, pl. Zones are the wells: N (substrate, ptaps on vss), P (nwell with the body net
-# named), each with taps at both ends.
+# Transistor row. Each strip is one diffusion whose source/drain columns alternate with its gates,
+# so terminals "a b c" with gates "g h" are two devices sharing b. Every column and every gate has
+# its own met2 riser to its net's track in the channel above. Kinds are n and p, and nl and pl for
+# lvt. Zones are the wells: N on the substrate, P in an nwell on the body net named.
 
 # interdigitated pairs, each pattern symmetric about its own centre:
 #   input pair    A B B A A B B A A B B A A B B A  (A = inp side, drain foldn; B = inn side, foldp)
@@ -114,7 +114,7 @@ ROW = SIDE_P + CENTRE + mirrored(SIDE_P)
 verticals = []   # (x, y from, net): met2 risers into the channel
 
 
-def column(x, width, net, kind):
+def column(x, width, net):
     """A contacted source/drain or tap column, met1 along it and a met2 riser from its top."""
     count = max(1, int((width - 0.41) / CONTACT) + 1)
     start = (width - (count - 1) * CONTACT) / 2
@@ -153,7 +153,7 @@ def strip(x, kind, width, length, terms, gates):
     if kind.endswith("l"):
         box("lvtn", left - 0.2, -0.35, right + 0.2, width + 0.2)
     for i, net in enumerate(terms):
-        column(x + 2 * half * i, width, net, "diff")
+        column(x + 2 * half * i, width, net)
     for i, net in enumerate(gates):
         gate(x + 2 * half * i + half, length, width, net)
     return right
@@ -162,7 +162,7 @@ def strip(x, kind, width, length, terms, gates):
 def tap(x, well, net):
     box("tap", x - 0.2, -1.3, x + 0.2, 2)
     box("nsdm" if well == "P" else "psdm", x - 0.325, -1.425, x + 0.325, 2.125)
-    column(x, 2, net, "tap")
+    column(x, 2, net)
     return x + 0.2
 
 
@@ -178,7 +178,8 @@ for well, body, items in ROW:
         x += GAP
         tallest = max(tallest, width)
     x = tap(x + 0.2, well, body)
-    # a tap bar under the whole zone keeps every diffusion within the 15 um of the latch-up rules
+    # Taps at the ends alone leave the middle of a long zone more than 15 um from one (LU.2, LU.3
+    # in Magic's rules), so a contacted tap bar runs under the whole zone.
     box("tap", start, -1.3, x, -0.9)
     box("li", start + 0.4, -1.185, x - 0.4, -1.015)
     for i in range(int((x - start - 1.2) / 2.0) + 1):
@@ -194,10 +195,10 @@ row_right = x
 #   I Cin 12, F Cfb 12, Q Cq fixed 8, T Cq test part 5, C CI1 65, S CMFB sense 2, R CMFB refresh 1,
 #   D dummy (both plates on vss, so LVS drops it).
 # The n side is the p side mirrored about the vertical axis. Every p capacitor is made of pairs
-# symmetric about the centre, plus cells of the middle row: Cin's four there sum to zero in x, and
-# the odd counts (T, C, R) each have one cell there, which leaves T's centroid 0.1 of a pitch off
-# centre and C's 0.04. Every row is balanced in y, so each centroid lies on the middle row. The
-# ring of dummies gives the outer units the same neighbours as the inner ones.
+# symmetric about the centre, plus cells of the middle row, so every centroid lies on the middle
+# row. Cin's four cells there sum to zero in x. The odd counts (T, C, R) have one cell there each,
+# which leaves T's centroid 0.1 of a pitch right of centre and C's 0.04. The ring of dummies gives
+# the outer units the same neighbours as the inner ones.
 PATTERN = [
     "D D D D D D D D D D D D D D D D",
     "D c C c C c C c C c C c C c C D",
@@ -250,7 +251,7 @@ def touch(y, net, x):
     span[0], span[1] = min(span[0], x), max(span[1], x)
 
 
-# the routing channel over the row: one track a net
+# Routing channel over the row, one met3 track a net. gp and gn lie between supply tracks.
 CHANNEL_NETS = (
     "vdd gp vss gn vcmi vcm ibp ibn inp inn trefp trefn v2p v2n v1p v1n o1p o1n "
     "tinp tinn binp binn tfbp tfbn bfbp bfbn tqap tqan bqap bqan tqbp tqbn bqbp bqbn "

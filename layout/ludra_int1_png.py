@@ -1,0 +1,13 @@
+# Picture of the drawn first integrator, run by klayout -zz (make layout-png)
+import os
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds)
+view.max_hier()
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, 900, 880)
