@@ -24,15 +24,19 @@ test: deps
 
 typical: $(WHOLE)
 
-$(WHOLE) $(BLOCKS): deps
+$(WHOLE): deps layout
+	signoff sim $(CONFIG) $@ --corner $(C) --samples 0
+
+$(BLOCKS): deps
 	signoff sim $(CONFIG) $@ --corner $(C) --samples 0
 
 blocks: $(BLOCKS)
 
-bench: deps
+bench: deps layout
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
-signoff: deps
+signoff: deps layout
+	signoff run signoff/ludra_int1.toml
 	signoff run $(CONFIG)
 
 cells:
