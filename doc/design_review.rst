@@ -2,7 +2,8 @@ Design review of the Ludra plan: the project's table
 =====================================================
 
 The findings R1 to R11 come from the review of the plan that was made before any circuit was
-drawn; the cases S1 and S2 come from a second review of the plan. For each: what fails, how bad it
+drawn; the cases S1 and S2 come from a second review of the plan; R12 to R21 come from the review
+of the first build and of the plan for drawing the first integrator. For each: what fails, how bad it
 is, what was done, and which bench, row or test covers it now. Where the covering part is not built
 yet, the table says so, and the part stands on the pending list (signoff/pending).
 
@@ -106,3 +107,72 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
        synchroniser, verdict read while test is high (Ludra judge description, Mode changes).
      - Repeated-test and aborted-test cases of the logic bench; the judge is not built yet
        (pending).
+   * - R12
+     - Simulation cost: CI took 88 minutes of 120 on 8 cores, a whole-filter transient 2.6 to 5
+       CPU-seconds per simulated microsecond, and the clock generator held 426 of 655 transistors.
+     - serious
+     - A hand-written clock generator (ludra_clkgen) with gate delays instead of RC ramps; bench
+       lengths set by settling (dcgain 85 us, response 100 us, thd 145 us, selftest 427 us);
+       the SAR load clocked by the filter's phases; ngspice's KLU solver, taken back once the
+       flip-flops were static (R13); the time-step guard only in the selftest bench.
+     - Each bench prints cpu_s; the README's run-time table and the CI log's wall time.
+   * - R13
+     - Flip-flops that a long time step, a looser tolerance or KLU could flip raised an unbidden
+       precharge (start_up at ss_cold void).
+     - serious
+     - Static flip-flops with no contention in ludra_clkgen, cleared while en or bok is low.
+     - startup and selftest at every corner in CI (the posts fail a run whose precharge rises
+       unbidden), now with KLU; startup and selftest at ss_cold with reltol 3e-3 and trtol 20,
+       once, outside CI (design notes).
+   * - R14
+     - A stray comparator decision cut 2 of 20 test-mode periods short at ss_cold.
+     - serious
+     - Mended in the circuit (design notes, Comparator and clock generator).
+     - selftest prints periods_off; the project rows selftest_periods (every corner) and
+       selftest_periods_mismatch (the four mismatch samples) hold it at 0.
+   * - R15
+     - The integrators were released on a count of clocks from en, with the references unsettled
+       (OTA inputs 0.58 V against 0.44 V at tt) or with no reference current at all.
+     - serious
+     - A bias-valid detector in ludra_bias (bok); the ready count starts when bok rises.
+     - The wakeup and wakeup_late benches (ibias 5 us after en) print vicm_err_mv; the project
+       rows wake_cm_error and wake_late_cm_error hold it within 30 mV at every corner.
+   * - R16
+     - Ideal wire-load capacitors inside the cells to be drawn, refused by LVS and counted twice
+       once extracted.
+     - minor
+     - None left in ludra_ota, ludra_cmfb and ludra_int1; ludra_int2 and ludra_top carry
+       estimates scaled from the extracted ludra_int1.
+     - LVS of ludra_int1 (signoff/ludra_int1.toml); every whole-filter bench simulates
+       ludra_int1 extracted.
+   * - R17
+     - The planted OTA fault goes blind once ludra_int1 is simulated from its layout.
+     - minor
+     - The cascode slip now lengthens both folding cascodes and is aimed at pm_ota2 (57.2 deg at
+       tt with it, from 87.6).
+     - The faults check of signoff/ludra.toml. The model's own fault comes with the model
+       (pending).
+   * - R18
+     - The selftest run ends before the judge can decide on a period at the window's edge.
+     - serious
+     - The selftest bench runs 427 us (test at 5 us plus 17.5 x 48 clocks and the release);
+       stopping once done rises comes with the judge.
+     - The selftest bench; the judge and its pass flag are pending.
+   * - R19
+     - A supply ramp with en high left the ready chain in whatever state the ramp gave it.
+     - serious
+     - The ready chain and the test synchroniser are cleared while bok is low, and bok stays low
+       until the supply, the reference current and the references are valid.
+     - The startup bench (en tied to the ramping supply) at every corner, row start_up.
+   * - R20
+     - The judge's leakage alone can approach the power-down limit.
+     - serious
+     - The supply bench is to simulate the judge's synthesised netlist at ff_hot, with an hvt
+       header above 1 uA.
+     - Comes with the judge (pending).
+   * - R21
+     - The crossings were not the specification's.
+     - minor
+     - Block benches at ss_cold, at ff with 125 C and 1.62 V, and with the passives against the
+       transistors (crossings/ludra_crossings.toml, `make crossings`), outside CI.
+     - The crossings table in the README, with its run.
