@@ -4,16 +4,20 @@
 #   make signoff      signoff run, whole: every row at every corner and sample, and the faults
 #   make blocks       the block benches at tt (no row uses them, so signoff run leaves them out)
 #   make bench B=thd C=ss_cold   one bench at one corner
+#   make crossings    the block benches once at each crossing, outside CI (crossings/ludra_crossings.toml)
 #   make cells        regenerates the generated cells (capacitor arrays, clock generator)
 
 PYTHON ?= python3
 CONFIG := signoff/ludra.toml
-WHOLE := dcgain response thd wakeup supply loops startup selftest
+WHOLE := dcgain response thd wakeup wakeup_late supply loops startup selftest
 BLOCKS := ota_ac cmfb_tran ota_wake bias_wake tg_ron swn_ron caps comp_decision clkgen_phases
 B ?= response
 C ?= tt
 
-.PHONY: deps typical test signoff blocks bench cells $(WHOLE) $(BLOCKS)
+CROSSINGS := crossings/ludra_crossings.toml
+JOBS ?= 2
+
+.PHONY: deps typical test signoff blocks crossings bench cells $(WHOLE) $(BLOCKS)
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -27,6 +31,10 @@ $(WHOLE) $(BLOCKS): deps
 	signoff sim $(CONFIG) $@ --corner $(C) --samples 0
 
 blocks: $(BLOCKS)
+
+# JOBS runs at a time, one thread each; the figures land in build/crossings/spec/table.md
+crossings: deps
+	signoff sim $(CROSSINGS) $(BLOCKS) --samples 0 -j $(JOBS) --out build/crossings
 
 bench: deps
 	signoff sim $(CONFIG) $(B) --corner $(C)

@@ -38,7 +38,7 @@ xln2 n2d n2d 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 
 .control
 set num_threads=1
-save vdd vdd#branch vmp1#branch vmp2#branch vmn1#branch vmn2#branch vcm vcmi p1 n1 p2 n2
+save vdd vdd#branch vmp1#branch vmp2#branch vmn1#branch vmn2#branch vcm vcmi p1 n1 p2 n2 bok
 tran 2n 12u 0 10n
 
 * currents and levels, settled just before the kick
@@ -55,6 +55,8 @@ meas tran vcmi_f find v(vcmi) at=7.9u
 meas tran vp1 find v(p1) at=7.9u
 meas tran vn1 find v(n1) at=7.9u
 meas tran vsupply find v(vdd) at=7.9u
+meas tran bok_rise when v(bok)=0.9 rise=1
+meas tran bok_late max v(bok) from=10u to=12u
 
 * wake: last time each output is outside its band, before the kick
 let win = (time gt 5u) and (time lt 7.9u)
@@ -85,6 +87,7 @@ let wake_vcm_ns = (tw_cm - 5.0025u) / 1n
 let wake_vcmi_ns = (tw_ci - 5.0025u) / 1n
 let wake_ibn1_ns = (tw_n1 - 5.0025u) / 1n
 let wake_ibp1_ns = (tw_p1 - 5.0025u) / 1n
+let bok_ns = (bok_rise - 5.0025u) / 1n
 
 * largest excursion 200 ns after a kick edge
 meas tran cm_a find v(vcm) at=10.205u
@@ -121,6 +124,8 @@ echo "wake_vcm_ns = $&wake_vcm_ns"
 echo "wake_vcmi_ns = $&wake_vcmi_ns"
 echo "wake_ibn1_ns = $&wake_ibn1_ns"
 echo "wake_ibp1_ns = $&wake_ibp1_ns"
+echo "bok_ns = $&bok_ns"
+echo "bok_end_v = $&bok_late"
 echo "vcm_kick_mv = $&vcm_kick_mv"
 echo "vcmi_kick_mv = $&vcmi_kick_mv"
 echo "pin_ibp1_v = $&vp1"

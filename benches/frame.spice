@@ -12,8 +12,6 @@ ren en_s en 1k
 rtest test_s test 1k
 rtrefp trefp_s trefp 1k
 rtrefn trefn_s trefn 1k
-iref 0 ibias 10u
-rref ibias 0 10meg
 
 xdut vdd 0 inp inn outp outn clk en test ibias trefp trefn vcm cmp ludra_top
 * the judge is not built yet: cmp carries the load of its synchroniser input and a short wire

@@ -25,7 +25,7 @@ are not built, and every figure below comes from the schematic.
                  ludra_comp (StrongARM + SR latch) <-- v1      Cfb samples v2 <+
                          | cmp (also a top-level output)
    clk, en, test --> ludra_clkgen: phi1/phi2 with early phases, precharge, tact, strobe
-   ibias 10 uA ----> ludra_bias: OTA currents, vcm, vcmi, power-down
+   ibias 10 uA ----> ludra_bias: OTA currents, vcm, vcmi, power-down, bias valid (bok)
 ```
 
 Capacitors are in units of 50 fF (cap_mim_m3_1, one instance a unit). Integrator 1 samples in
@@ -85,6 +85,52 @@ transient runs of the whole filter with its clock generator. (a): run with the l
 first tried (reltol 3e-3, trtol 20), before they were found to flip latches (design notes); CI
 runs every cell again with the configuration's tolerances. (b): in CI the same bench at ss_cold
 traced a precharge that nothing had raised and gave no figure; the row is pending (design notes).
+
+## Power-up
+
+In power-down, and until the bias is valid, the integrators are precharged: the OTA-side plates
+sit at vcmi and the outputs at vcm. ludra_bias raises bok once the reference current flows and vcm
+and vcmi have settled, and the clock generator releases the precharge 4 clocks after bok. ibias
+and en can come in either order. bok is a latch, set when three checks pass together for about
+300 ns and cleared while en is low or the reference current is missing:
+
+| check | passes when |
+|---|---|
+| reference current | a half unit of the ibias mirror (1.25 uA) pulls nobias below a weak pull-up |
+| vcm buffer | its input pair carries 15% to 85% of its tail, so the buffer no longer slews |
+| vcmi buffer | its input pair is balanced within 10% (2.25 to 2.75 uA of 5 uA) |
+
+The vcmi check does most of the work. While the precharge is on, about 20 pF of integrating
+capacitors tie vcm to vcmi, so as long as vcm moves the vcmi buffer carries the current and bok
+stays low. That holds through a supply ramp too, where vcm follows vdd/2: in the startup bench
+the precharge releases 3.3 to 4.8 us after the end of the 10 us ramp. The vcm window is wide on purpose,
+because the precharged OTA outputs draw a few uA of DC current from vcm (design notes). The
+window references are switched off once bok is set, so the detector adds about 0.3 uA in
+operation; ludra_bias draws 39.3 uA at tt (bias_wake).
+
+The figures below were taken with the ready chain and the test synchroniser of ludra_clkgen cleared
+while en or bok is low, which the clock generator of this branch does not do yet (it counts 4
+clocks from en). Schematic, one run of each bench at each corner, CPU seconds in brackets:
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| wakeup.wake_us | at most 50 us (stretch 40) | 31.2 (338 s) | 35.7 (305 s) | 31.7 (453 s) |
+| wakeup.release_us | | 7.25 | 11.75 | 7.75 |
+| wakeup.vicm_err_mv | at most 30 mV | 21.0 | 5.6 | 29.0 |
+| wakeup_late.wake_us | at most 50 us (stretch 40) | 36.2 (358 s) | 40.7 (293 s) | 36.7 (458 s) |
+| wakeup_late.release_us | | 12.25 | 16.75 | 12.75 |
+| wakeup_late.vicm_err_mv | at most 30 mV | 21.1 | 5.2 | 29.0 |
+| startup.ready_us | at most 50 us | 28.2 (285 s) | 27.2 (338 s) | 28.7 (285 s) |
+| bias_wake.bok_ns | | 1300 | 1449 | 1469 |
+| bias_wake.idd_ua | | 39.3 | 37.2 | 41.3 |
+| supply.ipd_ua | at most 3 uA, ff_hot | | | 0.083 (161 s) |
+
+release_us counts from en, so in wakeup_late it includes the 5 us that ibias comes late. Most of
+the common-mode error at release is not a settling error. The precharge holds the OTA inputs at
+vcmi, and in operation they settle lower (0.436 V against 0.456 V at release at tt), most likely
+by the charge that the top-plate switches inject (not checked), so the error is about 21 mV at tt, 29 mV at ff_hot
+and 5 mV at ss_cold whenever the release comes. At ff_hot that leaves 1 mV of margin to the
+30 mV row. wakeup_late at ss_cold (40.7 us) misses the 40 us stretch of wake-up.
 
 ## Sign-off
 
@@ -152,4 +198,5 @@ the first saving to make.
 | tools/ | generators of ludra_cap1, ludra_cap2 and ludra_clkgen (`make cells`) |
 | tests/ | tests of the measurement code; tests/cases/ holds their waveforms, written by tests/cases/make_cases.py; tests/faults/ the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings, run once outside CI (`make crossings`) |
 | doc/ | design notes (each failure met and its fix), the review table, the judge description |

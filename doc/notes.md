@@ -31,6 +31,40 @@ schematic simulations at tt unless a corner is named.
   Fix: method=gear for every simulation.
 - **{vdd} inside .control.** ngspice does not substitute parameters there; benches take levels
   from nodes or from B sources instead.
+- **Reference-current check that never passed.** The first nobias pull-up, one pfet_01v8 of
+  W = 0.42 um and L = 8 um with its gate on vss, carried more than the 0.6 uA quarter unit that
+  should pull it down, so bok never rose. Fix: a half unit (1.25 uA) against four L = 7 um devices
+  in series.
+- **A model bin with a negative Pclm.** pfet_01v8 at W = 0.42 um and L = 8 to 20 um (pshort_model.41)
+  has Pclm = -0.001 at ss. A plain ngspice run stops on it, but signoff's runs set ng_nomodcheck
+  and go on with the bad bin. Fix: no pfet_01v8 longer than 8 um; the pull-up is four of 7 um.
+- **The vcm window never closed at ss_cold.** With the precharge on, the OTA outputs sit on vcm
+  through their switches and draw the difference between their sources and their CMFB-preset
+  sinks from it: 3.5 uA at ss_cold, which holds vcm 48 mV below vcmdiv (0.762 V against 0.810 V)
+  with the buffer pair at 73% of its tail. A window of 10% on that pair kept bok low for good and
+  the precharge never released. Fix: the vcm window only checks that its buffer has left its slew
+  (15% to 85% of the tail), and the vcmi window (10%) checks settling, because the precharged
+  integrators couple vcm to vcmi through about 20 pF and any movement of vcm unbalances the vcmi
+  buffer. The vcm error while the precharge is on is open (below).
+- **bok set at once at ff_hot.** In power-down the window nodes rested at the levels that pass
+  (cmlow and cilow low). At ff_hot they all passed together for a moment while the buffers
+  started, the latch took it, and the precharge released 0.75 us after en with the OTA inputs at
+  0.58 V (vicm_err_mv = 133). Fix: power-down puts every window node in its failing state, and a
+  set must hold for about 300 ns (a 0.6 uA mirror discharges 0.2 pF on setb).
+- **A ratioed latch that stuck half way.** Sized to win the power-up race (two pull-ups of
+  1.68 um on hold, three of 0.42 um at L = 0.5 um on bok), the latch came to rest at ff_hot with
+  hold at 0.72 V and bok at 0.89 V, and the gates reading them drew 59 uA. Near mid-rail the loop
+  gain of such ratioed gates falls below one, so the half-way state is stable. Fix: ordinary gate
+  ratios, and 50 fF capacitors (hold to vdd, bok to vss) that tip the latch on a supply ramp.
+- **The set filter won the power-up race.** With the 0.2 pF from setb to vss, setb started at 0 V
+  on a supply ramp, which is a set, and bok rose with the supply at 1.08 V. Fix: the capacitor
+  goes from setb to vdd, so setb follows the ramp.
+- **vcm loaded by the precharged OTAs (open).** See above: 3.5 uA at ss_cold. vcm is then about
+  48 mV low when the precharge releases, and the OTA outputs step by that much as the CMFB takes
+  over. The OTA inputs start at vcmi all the same, so the row on the input common mode at release
+  does not see it. The cure belongs to the CMFB and the precharge (release the sinks' preset, or
+  precharge the outputs with the output branches off), not to a stronger buffer, which would cost
+  tens of uA.
 
 ## Comparator and clock generator (ludra_comp, ludra_clkgen)
 
@@ -105,9 +139,12 @@ schematic simulations at tt unless a corner is named.
   zero crossings are 46 clocks and two are 43 and 44, where a stray decision (one lasting 3
   clocks) cut a half period short; whether that is the comparator or the simulator's step across
   the strobe is open.
-- **vcm and vcmi not settled when the precharge releases (open).** The ready chain releases pre 4
-  clocks after en. At tt, vcm reaches only 0.74 V by then and the OTA inputs, held at vcmi, sit
-  at 0.58 V against 0.44 V in operation (0.66 V at ff_hot, 0.46 V at ss_cold): the vcm and vcmi
-  buffers charge about 20 pF of integrating capacitors through the precharge switches. Wake-up
-  (25.7 us) and start-up (21 to 22 us) still meet 50 us at every corner; a longer ready count or
-  stronger buffers are the candidates when wake-up is tightened.
+- **vcm and vcmi not settled when the precharge released.** The ready chain released pre 4
+  clocks after en. At tt, vcm had reached only 0.74 V by then and the OTA inputs, held at vcmi,
+  sat at 0.58 V against 0.44 V in operation (0.66 V at ff_hot, 0.46 V at ss_cold): the vcm and
+  vcmi buffers charge about 20 pF of integrating capacitors through the precharge switches. With
+  ibias 7 us late, pre still fell 1.75 us after en with the OTA input common mode near 0 V. Fix:
+  ludra_bias raises bok once the reference current flows and vcm and vcmi have settled, and the
+  clock generator is to count its 4 clocks from bok. With the ready chain cleared while bok is
+  low, the OTA inputs sit 21 mV (tt), 6 mV (ss_cold) and 29 mV (ff_hot) from their level in
+  operation at release, in the wakeup bench and in wakeup_late, where ibias comes 5 us after en.
