@@ -132,6 +132,55 @@ by the charge that the top-plate switches inject (not checked), so the error is 
 and 5 mV at ss_cold whenever the release comes. At ff_hot that leaves 1 mV of margin to the
 30 mV row. wakeup_late at ss_cold (40.7 us) misses the 40 us stretch of wake-up.
 
+## Crossings
+
+Before the corners count as closed, each block bench runs once at the crossings that the
+specification's ranges allow, outside CI: `make crossings` runs the nine block benches of
+crossings/ludra_crossings.toml at four corners, two runs at a time, and leaves the figures in
+build/crossings/spec/table.md and values.csv. The passives-against-transistors corners are taken
+at 1.62 V, slow with -40 C (threshold highest, so switch resistance and headroom are worst, and low
+resistors put vcmi lowest) and fast with 125 C (least mobility and most leakage, and high resistors
+put vcmi highest). The configuration gives the reasons beside each corner.
+
+| corner | process | res, cap | vdd | temp |
+|---|---|---|---|---|
+| ss_cold | ss | high | 1.62 V | -40 C |
+| ff_hot_low | ff | low | 1.62 V | 125 C |
+| ss_passives_low | ss | low | 1.62 V | -40 C |
+| ff_passives_high | ff | high | 1.62 V | 125 C |
+
+One run of each bench at each corner, schematic, with today's ludra_clkgen and ludra_comp (both
+are being replaced, so clkgen_phases and comp_decision will change). The whole set took about
+6.5 minutes on two cores, most of it clkgen_phases (118 to 129 s a run); comp_decision took 18 to
+21 s, cmfb_tran 7 to 8 s, and every other run 4 s or less.
+
+| row | limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| ota_pm (ota_ac.pm_deg) | at least 60 deg | 85.5 | 85.1 | 85.5 | 85.1 |
+| tg_ron_swing (tg_ron.ron_max_kohm) | at most 10 kohm | 2.71 | 0.90 | 2.71 | 0.90 |
+| clk_nonoverlap (clkgen_phases.gap_ns) | at least 0 ns | 18.8 | 9.6 | 15.2 | 11.9 |
+| clk_test_entry (clkgen_phases.tact_ok) | 1 | 1 | 1 | 1 | 1 |
+| ota_ugf (ota_ac.ugf_mhz) | | 14.3 | 9.9 | 14.3 | 9.9 |
+| ota_gain (ota_ac.dc_gain_db) | | 69.6 | 68.7 | 69.6 | 68.7 |
+| ota_gain_swing (ota_ac.gain_swing_db) | | 68.9 | 66.5 | 68.9 | 66.5 |
+| cmfb_vocm (cmfb_tran.vocm_mv) | | -0.95 | 7.08 | -0.31 | 6.04 |
+| ota_wake (ota_wake.wake_ns) | | 209 | 161 | 198 | 167 |
+| bias_valid (bias_wake.bok_ns) | | 1449 | 1285 | 1217 | 1319 |
+| bias_idd (bias_wake.idd_ua) | | 37.2 | 39.8 | 37.8 | 39.3 |
+| bias_ipd (bias_wake.idd_pd_ua) | | 0.00007 | 0.037 | 0.00007 | 0.036 |
+| bias_vcmi (bias_wake.vcmi_v) | | 0.444 | 0.424 | 0.387 | 0.492 |
+| swn_ron (swn_ron.ron_kohm) | | 1.61 | 1.04 | 1.61 | 1.04 |
+| cap_unit (caps.unit_ff) | | 57.9 | 42.8 | 42.8 | 57.9 |
+| comp_decision (comp_decision.tdec05_ns) | | 2.12 | 1.31 | 2.12 | 1.31 |
+| clk_early (clkgen_phases.early_ns) | | 6.34 | 3.21 | 5.10 | 3.98 |
+
+Every block works at every crossing and meets every bounded row. The comparator decides in at
+most 2.1 ns against a non-overlap gap of at least 9.6 ns. ota_ac, tg_ron, swn_ron and
+comp_decision hold no kit resistor or capacitor, so the passives do not move them. The one figure
+that the passives move far is vcmi, from 0.387 V (ss, low resistors) to 0.492 V (ff, high
+resistors), because vcmi is vdd/8 plus a current into a poly resistor. No block bench judges what
+that does to the whole filter, and the whole-filter benches were not run at the crossings.
+
 ## Sign-off
 
 Sign-off needs `signoff`, installed on the machine (see `signoff help`). `signoff run
