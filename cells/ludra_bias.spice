@@ -96,7 +96,7 @@ xcioff vcmi enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * through about 20 pF, so the vcmi window stays open while vcm still moves, a supply ramp included.
 * The vcm window is wide because the precharged OTA outputs draw a few uA from vcm. The windows
 * trip on every clock kick in operation, so bok is a latch, cleared while en is low or the current
-* is lost, and the window references are off once it is set.
+* is lost, and the window references go off once it is set.
 
 * reference current present: nobias is low while ibias flows
 xinop1 nopu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak pull-up, four in series
@@ -120,10 +120,10 @@ xcwhs cmnothigh bokb cmnothighr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 * cinothigh is low while it carries more than 2.75 uA (vcmi above its window).
 xciwl cilow cimir vss vss sky130_fd_pr__nfet_01v8 w=8.88 l=8 ad=2.58 as=2.58 pd=18.34 ps=18.34 ; xcild scaled by 1.11, 2.78 uA settled
 xciwlr cilowr pbias vddp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2.5 uA unit
-xciwls cilow bok cilowr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reference off once bok is set
+xciwls cilow bokd cilowr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reference off once bok is set
 xciwh cinothigh cimir vss vss sky130_fd_pr__nfet_01v8 w=7.28 l=8 ad=2.11 as=2.11 pd=15.14 ps=15.14 ; xcild scaled by 0.91, 2.27 uA settled
 xciwhr cinothighr pbias vddp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2.5 uA unit
-xciwhs cinothigh bok cinothighr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reference off once bok is set
+xciwhs cinothigh bokd cinothighr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reference off once bok is set
 
 * Power-down puts every window node in its failing state, so each must pass again after en rises.
 xcwlo cmlow en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
@@ -150,8 +150,14 @@ xsen2 se_1 cmnothigh se_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 xsen3 se_2 cinothigh se_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
 xsen4 se_3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter unit, 0.63 uA
 xsec vdd setb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF to vdd, so setb rises with a supply ramp
-xsip bset setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; logic minimum
-xsin bset setb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+* Three inverters turn the slow setb into a sharp set, so the latch never creeps through its
+* balance point, where a long time step of gear can hold it.
+xsi1p set1 setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; logic minimum
+xsi1n set1 setb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+xsi2p set2 set1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; logic minimum
+xsi2n set2 set1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+xsip bset set2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; logic minimum
+xsin bset set2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
 
 * latch, reset first: hold = not (bset or bok), bok = not (hold or enb or nobias)
 * The capacitors tip the latch toward bok low on a supply ramp from zero.
@@ -167,8 +173,15 @@ xbon1 bok hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xbon2 bok enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
 xbon3 bok nobias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
 xboc bok vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF to vss
-xbobp bokb bok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; logic minimum
-xbobn bokb bok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+
+* window references off about 300 ns after bok rises
+* The set flags fail as soon as the references go, so they must outlast the latch's own flip.
+xbobp bokb bok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; logic minimum, rises at once when bok falls
+xbobn bokb bok bob_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum, the mirror below sets the current
+xbobm bob_1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter unit, 0.63 uA
+xbobc vdd bokb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF to vdd, so bokb rises with a supply ramp
+xbodp bokd bokb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; logic minimum
+xbodn bokd bokb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
 
 * decoupling
 xdcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
@@ -211,5 +224,9 @@ cw_se_3 se_3 vss 1f ; estimated wire load
 cw_bset bset vss 2f ; estimated wire load
 cw_hold hold vss 2f ; estimated wire load
 cw_bok bok vss 5f ; estimated wire load
-cw_bokb bokb vss 6f ; estimated wire load
+cw_bokb bokb vss 4f ; estimated wire load
+cw_bokd bokd vss 3f ; estimated wire load
+cw_set1 set1 vss 1f ; estimated wire load
+cw_set2 set2 vss 1f ; estimated wire load
+cw_bob_1 bob_1 vss 1f ; estimated wire load
 .ends ludra_bias

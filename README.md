@@ -105,32 +105,36 @@ capacitors tie vcm to vcmi, so as long as vcm moves the vcmi buffer carries the 
 stays low. That holds through a supply ramp too, where vcm follows vdd/2: in the startup bench
 the precharge releases 3.3 to 4.8 us after the end of the 10 us ramp. The vcm window is wide on purpose,
 because the precharged OTA outputs draw a few uA of DC current from vcm (design notes). The
-window references are switched off once bok is set, so the detector adds about 0.3 uA in
+window references go off about 300 ns after bok is set, so the detector adds about 0.3 uA in
 operation; ludra_bias draws 39.3 uA at tt (bias_wake).
 
 The figures below were taken with the ready chain and the test synchroniser of ludra_clkgen cleared
 while en or bok is low, which the clock generator of this branch does not do yet (it counts 4
-clocks from en). Schematic, one run of each bench at each corner, CPU seconds in brackets:
+clocks from en). Schematic, one run of each bench at each corner, CPU seconds in brackets. The
+wakeup runs at tt and ff_hot are of the committed ludra_bias; the others (marked c) are of the
+version before its last fix, which switched the window references off with bok itself and
+had no inverters sharpening the set (design notes):
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| wakeup.wake_us | at most 50 us (stretch 40) | 31.2 (338 s) | 35.7 (305 s) | 31.7 (453 s) |
-| wakeup.release_us | | 7.25 | 11.75 | 7.75 |
-| wakeup.vicm_err_mv | at most 30 mV | 21.0 | 5.6 | 29.0 |
-| wakeup_late.wake_us | at most 50 us (stretch 40) | 36.2 (358 s) | 40.7 (293 s) | 36.7 (458 s) |
-| wakeup_late.release_us | | 12.25 | 16.75 | 12.75 |
-| wakeup_late.vicm_err_mv | at most 30 mV | 21.1 | 5.2 | 29.0 |
-| startup.ready_us | at most 50 us | 28.2 (285 s) | 27.2 (338 s) | 28.7 (285 s) |
-| bias_wake.bok_ns | | 1300 | 1449 | 1469 |
-| bias_wake.idd_ua | | 39.3 | 37.2 | 41.3 |
-| supply.ipd_ua | at most 3 uA, ff_hot | | | 0.083 (161 s) |
+| wakeup.wake_us | at most 50 us (stretch 40) | 31.2 (369 s) | 35.7 (305 s) c | 31.7 (362 s) |
+| wakeup.release_us | | 7.25 | 11.75 c | 7.75 |
+| wakeup.vicm_err_mv | at most 30 mV | 21.1 | 5.6 c | 32.0 (missed; 29.0 c) |
+| wakeup_late.wake_us | at most 50 us (stretch 40) | 36.2 (358 s) c | 40.7 (293 s) c | 36.7 (458 s) c |
+| wakeup_late.release_us | | 12.25 c | 16.75 c | 12.75 c |
+| wakeup_late.vicm_err_mv | at most 30 mV | 21.1 c | 5.2 c | 29.0 c |
+| startup.ready_us | at most 50 us | 28.2 (285 s) c | 27.2 (338 s) c | 28.7 (285 s) c |
+| bias_wake.bok_ns | | 1301 | 1440 | 1470 |
+| bias_wake.idd_ua | | 39.3 | 37.3 | 41.4 |
+| supply.ipd_ua | at most 3 uA, ff_hot | | | 0.083 (161 s) c |
 
 release_us counts from en, so in wakeup_late it includes the 5 us that ibias comes late. Most of
 the common-mode error at release is not a settling error. The precharge holds the OTA inputs at
 vcmi, and in operation they settle lower (0.436 V against 0.456 V at release at tt), most likely
-by the charge that the top-plate switches inject (not checked), so the error is about 21 mV at tt, 29 mV at ff_hot
-and 5 mV at ss_cold whenever the release comes. At ff_hot that leaves 1 mV of margin to the
-30 mV row. wakeup_late at ss_cold (40.7 us) misses the 40 us stretch of wake-up.
+by the charge that the top-plate switches inject (not checked). The error is then about 21 mV
+at tt, 5 mV at ss_cold and 29 to 32 mV at ff_hot whenever the release comes, and the last run at
+ff_hot misses the 30 mV row by 2 mV. wakeup_late at ss_cold (40.7 us) misses the 40 us stretch
+of wake-up. The bias_wake rows of the crossings below were run again with the committed cell.
 
 ## Crossings
 
@@ -165,8 +169,8 @@ are being replaced, so clkgen_phases and comp_decision will change). The whole s
 | ota_gain_swing (ota_ac.gain_swing_db) | | 68.9 | 66.5 | 68.9 | 66.5 |
 | cmfb_vocm (cmfb_tran.vocm_mv) | | -0.95 | 7.08 | -0.31 | 6.04 |
 | ota_wake (ota_wake.wake_ns) | | 209 | 161 | 198 | 167 |
-| bias_valid (bias_wake.bok_ns) | | 1449 | 1285 | 1217 | 1319 |
-| bias_idd (bias_wake.idd_ua) | | 37.2 | 39.8 | 37.8 | 39.3 |
+| bias_valid (bias_wake.bok_ns) | | 1440 | 1285 | 1209 | 1322 |
+| bias_idd (bias_wake.idd_ua) | | 37.3 | 39.8 | 37.8 | 39.3 |
 | bias_ipd (bias_wake.idd_pd_ua) | | 0.00007 | 0.037 | 0.00007 | 0.036 |
 | bias_vcmi (bias_wake.vcmi_v) | | 0.444 | 0.424 | 0.387 | 0.492 |
 | swn_ron (swn_ron.ron_kohm) | | 1.61 | 1.04 | 1.61 | 1.04 |

@@ -56,6 +56,13 @@ schematic simulations at tt unless a corner is named.
   hold at 0.72 V and bok at 0.89 V, and the gates reading them drew 59 uA. Near mid-rail the loop
   gain of such ratioed gates falls below one, so the half-way state is stable. Fix: ordinary gate
   ratios, and 50 fF capacitors (hold to vdd, bok to vss) that tip the latch on a supply ramp.
+- **The references went before the latch had flipped.** In one of eight mismatch draws at tt
+  (the kit's mismatch switch on, seed 1) bok stopped at 0.79 V with hold at 0.80 V, and ludra_bias
+  drew 60 uA. bok switched the window references off directly, so its own first rise made the
+  flags fail and took the set away while the latch was still half way; gear with long steps then
+  held the balance point. Fix: the references go off through a 0.6 uA mirror into 0.2 pF, about
+  300 ns after bok, and three inverters sharpen the slow set. All of ten draws then set bok
+  within 1.25 to 1.80 us.
 - **The set filter won the power-up race.** With the 0.2 pF from setb to vss, setb started at 0 V
   on a supply ramp, which is a set, and bok rose with the supply at 1.08 V. Fix: the capacitor
   goes from setb to vdd, so setb follows the ramp.
@@ -146,5 +153,7 @@ schematic simulations at tt unless a corner is named.
   ibias 7 us late, pre still fell 1.75 us after en with the OTA input common mode near 0 V. Fix:
   ludra_bias raises bok once the reference current flows and vcm and vcmi have settled, and the
   clock generator is to count its 4 clocks from bok. With the ready chain cleared while bok is
-  low, the OTA inputs sit 21 mV (tt), 6 mV (ss_cold) and 29 mV (ff_hot) from their level in
+  low, the OTA inputs sit 21 mV (tt), 6 mV (ss_cold) and 29 to 32 mV (ff_hot) from their level in
   operation at release, in the wakeup bench and in wakeup_late, where ibias comes 5 us after en.
+  At ff_hot that misses the 30 mV row (open): in operation the inputs settle about 30 mV below
+  vcmi, most likely by the injection of the top-plate switches, so a later release does not help.
