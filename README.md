@@ -25,7 +25,7 @@ are not built, and every figure below comes from the schematic.
                  ludra_comp (StrongARM + SR latch) <-- v1      Cfb samples v2 <+
                          | cmp (also a top-level output)
    clk, en, test --> ludra_clkgen: phi1/phi2 with early phases, precharge, tact, strobe
-   ibias 10 uA ----> ludra_bias: OTA currents, vcm, vcmi, power-down
+   ibias 10 uA ----> ludra_bias: OTA currents, vcm, vcmi, power-down, bias valid (bok)
 ```
 
 Capacitors are in units of 50 fF (cap_mim_m3_1, one instance a unit). Integrator 1 samples in
@@ -85,6 +85,105 @@ transient runs of the whole filter with its clock generator. (a): run with the l
 first tried (reltol 3e-3, trtol 20), before they were found to flip latches (design notes); CI
 runs every cell again with the configuration's tolerances. (b): in CI the same bench at ss_cold
 traced a precharge that nothing had raised and gave no figure; the row is pending (design notes).
+
+## Power-up
+
+In power-down, and until the bias is valid, the integrators are precharged: the OTA-side plates
+sit at vcmi and the outputs at vcm. ludra_bias raises bok once the reference current flows and vcm
+and vcmi have settled, and the clock generator releases the precharge 4 clocks after bok. ibias
+and en can come in either order. bok is a latch, set when three checks pass together for about
+300 ns and cleared while en is low or the reference current is missing:
+
+| check | passes when |
+|---|---|
+| reference current | a half unit of the ibias mirror (1.25 uA) pulls nobias below a weak pull-up |
+| vcm buffer | its input pair carries 15% to 85% of its tail, so the buffer no longer slews |
+| vcmi buffer | its input pair is balanced within 10% (2.25 to 2.75 uA of 5 uA) |
+
+The vcmi check does most of the work. While the precharge is on, about 20 pF of integrating
+capacitors tie vcm to vcmi, so as long as vcm moves the vcmi buffer carries the current and bok
+stays low. That holds through a supply ramp too, where vcm follows vdd/2: in the startup bench
+the precharge releases 3.3 to 4.8 us after the end of the 10 us ramp. The vcm window is wide on purpose,
+because the precharged OTA outputs draw a few uA of DC current from vcm (design notes). The
+window references go off about 300 ns after bok is set, so the detector adds about 0.3 uA in
+operation; ludra_bias draws 39.3 uA at tt (bias_wake).
+
+The figures below were taken with the ready chain and the test synchroniser of ludra_clkgen cleared
+while en or bok is low, which the clock generator of this branch does not do yet (it counts 4
+clocks from en). Schematic, one run of each bench at each corner, CPU seconds in brackets. The
+wakeup runs at tt and ff_hot are of the committed ludra_bias; the others (marked c) are of the
+version before its last fix, which switched the window references off with bok itself and
+had no inverters sharpening the set (design notes):
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| wakeup.wake_us | at most 50 us (stretch 40) | 31.2 (369 s) | 35.7 (305 s) c | 31.7 (362 s) |
+| wakeup.release_us | | 7.25 | 11.75 c | 7.75 |
+| wakeup.vicm_err_mv | at most 30 mV | 21.1 | 5.6 c | 32.0 (missed; 29.0 c) |
+| wakeup_late.wake_us | at most 50 us (stretch 40) | 36.2 (358 s) c | 40.7 (293 s) c | 36.7 (458 s) c |
+| wakeup_late.release_us | | 12.25 c | 16.75 c | 12.75 c |
+| wakeup_late.vicm_err_mv | at most 30 mV | 21.1 c | 5.2 c | 29.0 c |
+| startup.ready_us | at most 50 us | 28.2 (285 s) c | 27.2 (338 s) c | 28.7 (285 s) c |
+| bias_wake.bok_ns | | 1301 | 1440 | 1470 |
+| bias_wake.idd_ua | | 39.3 | 37.3 | 41.4 |
+| supply.ipd_ua | at most 3 uA, ff_hot | | | 0.083 (161 s) c |
+
+release_us counts from en, so in wakeup_late it includes the 5 us that ibias comes late. Most of
+the common-mode error at release is not a settling error. The precharge holds the OTA inputs at
+vcmi, and in operation they settle lower (0.436 V against 0.456 V at release at tt), most likely
+by the charge that the top-plate switches inject (not checked). The error is then about 21 mV
+at tt, 5 mV at ss_cold and 29 to 32 mV at ff_hot whenever the release comes, and the last run at
+ff_hot misses the 30 mV row by 2 mV. wakeup_late at ss_cold (40.7 us) misses the 40 us stretch
+of wake-up. The bias_wake rows of the crossings below were run again with the committed cell.
+
+## Crossings
+
+Before the corners count as closed, each block bench runs once at the crossings that the
+specification's ranges allow, outside CI: `make crossings` runs the nine block benches of
+crossings/ludra_crossings.toml at four corners, two runs at a time, and leaves the figures in
+build/crossings/spec/table.md and values.csv. The passives-against-transistors corners are taken
+at 1.62 V, slow with -40 C (threshold highest, so switch resistance and headroom are worst, and low
+resistors put vcmi lowest) and fast with 125 C (least mobility and most leakage, and high resistors
+put vcmi highest). The configuration gives the reasons beside each corner.
+
+| corner | process | res, cap | vdd | temp |
+|---|---|---|---|---|
+| ss_cold | ss | high | 1.62 V | -40 C |
+| ff_hot_low | ff | low | 1.62 V | 125 C |
+| ss_passives_low | ss | low | 1.62 V | -40 C |
+| ff_passives_high | ff | high | 1.62 V | 125 C |
+
+One run of each bench at each corner, schematic, with today's ludra_clkgen and ludra_comp (both
+are being replaced, so clkgen_phases and comp_decision will change). The whole set took about
+6.5 minutes on two cores, most of it clkgen_phases (118 to 129 s a run); comp_decision took 18 to
+21 s, cmfb_tran 7 to 8 s, and every other run 4 s or less.
+
+| row | limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| ota_pm (ota_ac.pm_deg) | at least 60 deg | 85.5 | 85.1 | 85.5 | 85.1 |
+| tg_ron_swing (tg_ron.ron_max_kohm) | at most 10 kohm | 2.71 | 0.90 | 2.71 | 0.90 |
+| clk_nonoverlap (clkgen_phases.gap_ns) | at least 0 ns | 18.8 | 9.6 | 15.2 | 11.9 |
+| clk_test_entry (clkgen_phases.tact_ok) | 1 | 1 | 1 | 1 | 1 |
+| ota_ugf (ota_ac.ugf_mhz) | | 14.3 | 9.9 | 14.3 | 9.9 |
+| ota_gain (ota_ac.dc_gain_db) | | 69.6 | 68.7 | 69.6 | 68.7 |
+| ota_gain_swing (ota_ac.gain_swing_db) | | 68.9 | 66.5 | 68.9 | 66.5 |
+| cmfb_vocm (cmfb_tran.vocm_mv) | | -0.95 | 7.08 | -0.31 | 6.04 |
+| ota_wake (ota_wake.wake_ns) | | 209 | 161 | 198 | 167 |
+| bias_valid (bias_wake.bok_ns) | | 1440 | 1285 | 1209 | 1322 |
+| bias_idd (bias_wake.idd_ua) | | 37.3 | 39.8 | 37.8 | 39.3 |
+| bias_ipd (bias_wake.idd_pd_ua) | | 0.00007 | 0.037 | 0.00007 | 0.036 |
+| bias_vcmi (bias_wake.vcmi_v) | | 0.444 | 0.424 | 0.387 | 0.492 |
+| swn_ron (swn_ron.ron_kohm) | | 1.61 | 1.04 | 1.61 | 1.04 |
+| cap_unit (caps.unit_ff) | | 57.9 | 42.8 | 42.8 | 57.9 |
+| comp_decision (comp_decision.tdec05_ns) | | 2.12 | 1.31 | 2.12 | 1.31 |
+| clk_early (clkgen_phases.early_ns) | | 6.34 | 3.21 | 5.10 | 3.98 |
+
+Every block works at every crossing and meets every bounded row. The comparator decides in at
+most 2.1 ns against a non-overlap gap of at least 9.6 ns. ota_ac, tg_ron, swn_ron and
+comp_decision hold no kit resistor or capacitor, so the passives do not move them. The one figure
+that the passives move far is vcmi, from 0.387 V (ss, low resistors) to 0.492 V (ff, high
+resistors), because vcmi is vdd/8 plus a current into a poly resistor. No block bench judges what
+that does to the whole filter, and the whole-filter benches were not run at the crossings.
 
 ## Sign-off
 
@@ -152,4 +251,5 @@ the first saving to make.
 | tools/ | generators of ludra_cap1, ludra_cap2 and ludra_clkgen (`make cells`) |
 | tests/ | tests of the measurement code; tests/cases/ holds their waveforms, written by tests/cases/make_cases.py; tests/faults/ the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings, run once outside CI (`make crossings`) |
 | doc/ | design notes (each failure met and its fix), the review table, the judge description |
