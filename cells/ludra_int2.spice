@@ -22,15 +22,18 @@ xan_t tan hn t2t vss ludra_swn
 xhp_pre hp vcmi pre vss ludra_swn
 xhn_pre hn vcmi pre vss ludra_swn
 
-* estimated wire loads, including the bottom-plate parasitic of each MIM array
-cw_hp hp vss 25f ; estimated wire load
-cw_hn hn vss 25f ; estimated wire load
-cw_v2p v2p vss 60f ; estimated wire load
-cw_v2n v2n vss 60f ; estimated wire load
-cw_bap bap vss 15f ; estimated wire load
-cw_ban ban vss 15f ; estimated wire load
-cw_tap tap vss 5f ; estimated wire load
-cw_tan tan vss 5f ; estimated wire load
-cw_cmc cmc vss 5f ; estimated wire load
-cw_vcmb vcmb vss 5f ; estimated wire load
+* Wire loads. The drawn first integrator shows these on its own nets (gp, v1p, cmc, vcmb and the
+* Cin plates), so its twin takes them as they are, with the plate nets scaled by 15/12 units.
+cw_hp hp vss 262f ; gp less its share to gn
+cw_hn hn vss 262f ; gn less its share to gp
+cw_hpn hp hn 87f ; gp to gn
+cw_v2p v2p vss 333f ; v1p less its share to v1n
+cw_v2n v2n vss 333f ; v1n less its share to v1p
+cw_v2pn v2p v2n 136f ; v1p to v1n
+cw_bap bap vss 220f ; binp, 176 fF for 12 units
+cw_ban ban vss 220f ; binn
+cw_tap tap vss 190f ; tinp, 153 fF for 12 units
+cw_tan tan vss 190f ; tinn
+cw_cmc cmc vss 189f ; cmc as drawn
+cw_vcmb vcmb vss 69f ; vcmb as drawn
 .ends ludra_int2
