@@ -5,7 +5,7 @@
 #   make blocks       the block benches at tt (no row uses them, so signoff run leaves them out)
 #   make bench B=thd C=ss_cold   one bench at one corner
 #   make crossings    the block benches once at each crossing, outside CI (crossings/ludra_crossings.toml)
-#   make cells        regenerates the generated cells (capacitor arrays, clock generator)
+#   make cells        regenerates the generated cells (capacitor arrays)
 #   make layout       draws ludra_int1 into build/gds (make layout-png: its picture in doc/)
 
 PYTHON ?= python3
@@ -49,7 +49,6 @@ signoff: deps layout
 
 cells:
 	$(PYTHON) tools/gen_caps.py
-	$(PYTHON) tools/gen_clkgen.py
 
 # The drawn first integrator and its picture; build/ holds the GDS, which is never committed.
 PYTHON_EXE ?= python3

@@ -10,6 +10,10 @@ ren ensrc en 1k
 vtest testsrc 0 pwl(0 0 6.1u 0 6.102u {vdd})
 rtest testsrc test 1k
 
+* bias valid rises 1 us after en, as the detector would release it
+vbok boksrc 0 pwl(0 0 2u 0 2.002u {vdd})
+rbok boksrc bok 1k
+
 * dec changes 3 ns after a clk rising edge, as the comparator would
 vdec decsrc 0 pulse(0 {vdd} 7.253u 1n 1n 999n 2u)
 rdec decsrc dec 1k
@@ -17,7 +21,7 @@ xinv decb dec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xinvp decb dec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * clock generator with 100 fF on every output
-xclk clk en en test dec decb phi1 phi1b phi2 phi2b s1t t1t s1b s1bb r1b r1bb s1in s1inb s1tp s1tpb
+xclk clk en bok test dec decb phi1 phi1b phi2 phi2b s1t t1t s1b s1bb r1b r1bb s1in s1inb s1tp s1tpb
 + s1tn s1tnb s1tq t1tq s1bq s1bqb r1bq r1bqb s2t t2t s2b s2bb r2b r2bb pre preb tact cclk vdd vss ludra_clkgen
 c1 phi1 0 100f
 c2 phi1b 0 100f
@@ -91,6 +95,11 @@ meas tran tpd when v(pre)=$&mid fall=1 td=6u
 meas tran tact_hi find v(tact) at=8.9u
 meas tran cclk_n when v(cclk)=$&mid rise=1 td=7u
 
+* strobe: after phi2 falls, and the time the comparator has before phi1
+meas tran sf2 when v(phi2)=$&lo fall=1 td=8.2u
+meas tran sck when v(cclk)=$&mid rise=1 td=8.2u
+meas tran sr1 when v(phi1)=$&lo rise=1 td=8.2u
+
 * supply
 let idd = -vdd#branch
 meas tran irun avg idd from=4u to=5u
@@ -106,6 +115,9 @@ let tedge_clocks = (tpd-tpu)/500n
 let idd_ua = 1e6*max(irun, itest)
 let idd_pd_ua = 1e6*ipd
 let tact_ok = tact_hi gt mid
+let strobe_ns = 1e9*(sck-sf2)
+let decide_ns = 1e9*(sr1-sck)
+let first_strobe_clocks = (cclk_n-tpd)/500n
 echo "gap_ns = $&gap_ns"
 echo "early_ns = $&early_ns"
 echo "skew_ns = $&skew_ns"
@@ -113,6 +125,9 @@ echo "edge_ns = $&edge_ns"
 echo "ready_us = $&ready_us"
 echo "tedge_clocks = $&tedge_clocks"
 echo "tact_ok = $&tact_ok"
+echo "strobe_ns = $&strobe_ns"
+echo "decide_ns = $&decide_ns"
+echo "first_strobe_clocks = $&first_strobe_clocks"
 echo "idd_ua = $&idd_ua"
 echo "idd_pd_ua = $&idd_pd_ua"
 .endc

@@ -82,6 +82,27 @@ schematic simulations at tt unless a corner is named.
 - **Non-overlap too long.** The first gap was 14.3 ns at tt. Fix: 18 fF delay capacitors, 9.4 ns at
   tt, 5.9 ns at ff_hot, 18.8 ns at ss_cold. The gap spreads 2:1 over the corners.
 - **Missing save.** A bench saved too few vectors to see vdd. Fix: the save list names it.
+- **Clock generator rewritten by hand.** The generated cell had 422 transistors and RC delay
+  stages (a long PMOS into a MIM load), whose slow ramps cost Newton iterations. The hand-written
+  cell has 298 transistors and takes its delays from long-channel inverters: L = 1 um for the
+  early lead, L = 1.5 um and 4 um for the non-overlap. In the clkgen_phases bench (100 fF on every
+  output) the gap is 6.2 ns at tt, 9.0 ns at ss_cold and 5.2 ns at ff_hot, and the early phases lead
+  by 1.26, 1.83 and 1.06 ns. The flip-flops are master-slave latches on phi1 and phi2, so the
+  non-overlap itself keeps the hold time, and each latch's loop gate opens on the early phase before
+  its input gate closes on the late one. The ready count is a two-bit Gray count from the clear
+  (en and bok), which releases the precharge two to three clocks after bok rises instead of four
+  from en.
+- **Strobe in the middle of the transfer.** The first strobe gate was g2 and tse and tact, with g2
+  one slow inverter behind phi2. At the start of the first phi2 of a test, tse rose as soon as its
+  slave opened while g2 was still high, so the comparator strobed for about 1 ns during the
+  transfer. Fix: p2eb in the strobe gate, which ends every strobe at the start of phi2.
+- **Flip-flop outputs held by weak devices.** The first slave NOR had a series pull-up of
+  0.42 um, chosen so that q would power up low, and q drove up to eight gates. The selftest run at
+  ss_cold traced two one-clock precharges that nothing had raised (76.02 and 237.02 us). A run of the
+  first 77 us of the same deck with more nodes saved took other time steps and traced none, so a
+  long step had carried a weakly held node to the other state. Fix: slave NOR 1.68 um in series and
+  its loop inverter 0.84/1.68 um, master NAND pull-down doubled. The precharge pulse now follows
+  only a rising ts (ts and not tsd), so a ts that falls when test is low cannot raise it.
 
 ## Whole filter
 
@@ -157,3 +178,40 @@ schematic simulations at tt unless a corner is named.
   operation at release, in the wakeup bench and in wakeup_late, where ibias comes 5 us after en.
   At ff_hot that misses the 30 mV row (open): in operation the inputs settle about 30 mV below
   vcmi, most likely by the injection of the top-plate switches, so a later release does not help.
+- **SAR load on edges of its own.** The benches drove the SAR's sampling switches from three
+  pulse sources with corners at 10, 245, 260 and 489 ns into each clock, four edges that the
+  filter does not have. On 20 us of the dcgain bench at tt they cost 6,189 time points against
+  4,540 with the SAR switches on the filter's own phi2, phi2b and phi1 (63.4 against 48.8
+  CPU-seconds). Fix: the SAR load takes the filter's phases, as a SAR clocked from the same clock
+  would; its switch gates add about 70 fF to the phase lines.
+- **KLU taken back.** With the static flip-flops, the same 20 us ran in 34.7 CPU-seconds with KLU
+  against 48.8 without. KLU is in the configuration's options again.
+
+## Layout of the first integrator (ludra_int1)
+
+- **Latch-up rules.** With well taps only at the ends of each well zone, the middle of long zones
+  was more than 15 um from a tap (Magic's LU.2 and LU.3), and a tap bar without contacts did not
+  count. Fix: a contacted tap bar under every zone.
+- **Tap bar contacts.** The first bar had li ending at a contact's centre (li.5) and contacts cut
+  short at the bar's ends (licon.1). Fix: contacts and li set in from the ends.
+- **Wiring that added to the capacitors.** In the array's channels each unit's top-plate and
+  bottom-plate tracks ran side by side, which added about 8% to Cin, Cfb and Cq and coupled gp to
+  v1n by 44 fF. Fix: top-plate tracks, then a vss track, then the bottom-plate tracks.
+- **Long tracks.** All transistors sit in one row under a routing channel of met3 tracks, one a
+  net, so the extracted wiring is 4.5 pF in all (gp 349 fF, v1p 469 fF, cmc 189 fF against the
+  25, 40 and 5 fF once estimated). Gain at 50 kHz moved from -3.003 to -2.902 dB at tt with
+  ludra_int1 extracted (open: a second row of devices would shorten the channel).
+
+## Simulation
+
+- **Latches flipped across a clock edge at trtol 10.** With the hand-written clock generator the
+  wakeup bench at ff_hot traced a precharge at 33.75 us: at one rising clock edge the slaves of the
+  ready count (rb) and of the test synchroniser (ts, tsd) all went to the other state in the same
+  time step, with rst, en and bok still. ngspice had taken two steps across the whole clock edge,
+  the second 1.3 ns long, and the same run with more nodes saved took other steps and traced none.
+  Loop gates on the same late phase as the input gates (no floating node), wider loop gates and a
+  9 fF MOS capacitor on each latch node did not stop it; it came back at trtol 8, with and without
+  KLU. At trtol 7, ngspice's default, the same deck and the startup bench at ss_cold ran clean
+  (ready_us 37.2). Fix: trtol 7 for every whole-filter run. Whether the flip is in the latch or in
+  the solver is open: a latch that must be guarded by a tolerance is not yet the robust storage
+  the design asks for.
