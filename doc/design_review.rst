@@ -112,7 +112,7 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
        CPU-seconds per simulated microsecond, and the clock generator held 426 of 655 transistors.
      - serious
      - A hand-written clock generator (ludra_clkgen) with gate delays instead of RC ramps; bench
-       lengths set by settling (dcgain 85 us, response 100 us, thd 145 us, selftest 427 us);
+       lengths set by settling (dcgain 85 us, response 100 us, thd 145 us, selftest 439 us);
        the SAR load clocked by the filter's phases; ngspice's KLU solver, taken back once the
        flip-flops were static (R13); the time-step guard only in the selftest bench.
      - Each bench prints cpu_s; the README's run-time table and the CI log's wall time.
@@ -120,23 +120,30 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
      - Flip-flops that a long time step, a looser tolerance or KLU could flip raised an unbidden
        precharge (start_up at ss_cold void).
      - serious
-     - Static flip-flops with no contention in ludra_clkgen, cleared while en or bok is low.
+     - Static master-slave flip-flops in ludra_clkgen whose loop gates take the same phase as
+       their input gates, cleared while en or bok is low. At trtol 8 and 10 latches still flipped
+       across a clock edge, so every run uses trtol 7, ngspice's default (design notes,
+       Simulation); whether the latch or the solver is at fault is open.
      - startup and selftest at every corner in CI (the posts fail a run whose precharge rises
-       unbidden), now with KLU; startup and selftest at ss_cold with reltol 3e-3 and trtol 20,
-       once, outside CI (design notes).
+       unbidden), with KLU. The runs at reltol 3e-3 and trtol 20 were not made, because trtol 8
+       already flipped latches.
    * - R14
      - A stray comparator decision cut 2 of 20 test-mode periods short at ss_cold.
      - serious
-     - Mended in the circuit (design notes, Comparator and clock generator).
+     - Not mended: the cause is not found. The hand-written clock generator changed the
+       strobe timing, and at tt the loop runs at 45 clocks with its decisions early at the rising
+       zero crossings (design notes).
      - selftest prints periods_off; the project rows selftest_periods (every corner) and
        selftest_periods_mismatch (the four mismatch samples) hold it at 0.
    * - R15
      - The integrators were released on a count of clocks from en, with the references unsettled
        (OTA inputs 0.58 V against 0.44 V at tt) or with no reference current at all.
      - serious
-     - A bias-valid detector in ludra_bias (bok); the ready count starts when bok rises.
+     - A bias-valid detector in ludra_bias (bok); the ready count starts when bok rises. The
+       error left is the operating common mode settling below vcmi, not an early release.
      - The wakeup and wakeup_late benches (ibias 5 us after en) print vicm_err_mv; the project
-       rows wake_cm_error and wake_late_cm_error hold it within 30 mV at every corner.
+       rows vicm_release and vicm_release_late (within 30 mV) are not met and stand on the
+       pending list.
    * - R16
      - Ideal wire-load capacitors inside the cells to be drawn, refused by LVS and counted twice
        once extracted.
@@ -155,7 +162,8 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
    * - R18
      - The selftest run ends before the judge can decide on a period at the window's edge.
      - serious
-     - The selftest bench runs 427 us (test at 5 us plus 17.5 x 48 clocks and the release);
+     - The selftest bench runs 439 us (test at 18 us, after the release at every corner, plus
+       17.5 x 48 clocks);
        stopping once done rises comes with the judge.
      - The selftest bench; the judge and its pass flag are pending.
    * - R19

@@ -7,14 +7,15 @@ drives its 2 pF sampling capacitor, powers down completely between readings, and
 loop around the first integrator, so the biquad oscillates near its pole frequency; a counter on
 the clock (the judge, not built yet) is to judge that frequency for a production tester.
 
-This is a first cut: every block is transistors from the kit, and the whole filter works at the
-typical corner in normal and in test mode. Nothing is drawn yet, the Python model and the judge
-are not built, and every figure below comes from the schematic.
+Every block is transistors from the kit. The first integrator (ludra_int1) is drawn by a
+klayout.db script, passes DRC and LVS, and every whole-filter bench simulates it from its
+extracted netlist; the rest of the filter is simulated from its schematic. The Python model and
+the judge are not built yet.
 
 ## Block diagram
 
 ```
-                     ludra_int1                              ludra_int2
+                     ludra_int1 (drawn)                      ludra_int2
            +-----------------------------------+   +-----------------------------+
  inp,inn --+-[TG]- Cin 12u --+                 |   |                             |
  trefp/n --+-[TG]-(test)-----+--> OTA1 --+-----+---+-[TG]- Ca 15u --> OTA2 --+---+--> outp,outn
@@ -24,8 +25,8 @@ are not built, and every figure below comes from the schematic.
                                            |                                  |
                  ludra_comp (StrongARM + SR latch) <-- v1      Cfb samples v2 <+
                          | cmp (also a top-level output)
-   clk, en, test --> ludra_clkgen: phi1/phi2 with early phases, precharge, tact, strobe
-   ibias 10 uA ----> ludra_bias: OTA currents, vcm, vcmi, power-down, bias valid (bok)
+   clk, en, bok, test --> ludra_clkgen: phi1/phi2 with early phases, ready count, precharge, tact, strobe
+   ibias 10 uA ----> ludra_bias: OTA currents, vcm, vcmi, power-down, bias-valid bok
 ```
 
 Capacitors are in units of 50 fF (cap_mim_m3_1, one instance a unit). Integrator 1 samples in
@@ -37,62 +38,64 @@ CMFB. The ideal z-domain response of the unit set (`python3 -m ludra.ideal`): -3
 
 ## Results
 
-Schematic simulations at each corner of the specification, one run of one bench at one corner
-(`signoff sim signoff/ludra.toml BENCH --corner C --samples 0`, or with the mismatch samples
-where a row has them), with the configuration's simulator options (gear, reltol 2e-3,
-trtol 10). The whole-configuration run (`signoff run`) in CI judges the same rows again.
+Figures from single runs while the design was put together, `signoff sim signoff/ludra.toml
+BENCH --corner C --samples 0`, with ludra_int1 extracted and the rest schematic, hand-written
+clock generator, trtol 7 unless noted:
 
-| row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| dc_gain | dcgain.gain_db | -0.3 to 0.3 dB | -0.001 | -0.002 | -0.001 | -0.001 |
-| gain_50k (lowpass_typ at tt) | response.g50k_db | -3.25 to -2.75 dB | -3.003 | -3.012 | -3.004 (a) | -3.003 |
-| wake_up | wakeup.wake_us | at most 50 us | 25.7 | 25.7 | 25.7 | 25.2 |
-| thd | thd.thd_dbc | at most -55 dBc | -88.4 | -76.4 | -84.7 (a) | -89.7 |
-| i_active | supply.iactive_ua | at most 320 uA, tt | 159.8 | | | |
-| i_powerdown | supply.ipd_ua | at most 3 uA, ff_hot | | | | 0.066 |
-| pm_ota1 | loops.pm1_deg | at least 60 deg | 84.6 | 89.1 | 86.2 | 83.3 |
-| pm_ota2 | loops.pm2_deg | at least 60 deg | 87.5 | 93.1 | 89.5 | 85.9 |
-| pm_cmfb1 | loops.pmcm1_deg | at least 60 deg | 84.0 | 85.1 | 86.3 | 83.2 |
-| pm_cmfb2 | loops.pmcm2_deg | at least 60 deg | 89.3 | 94.9 | 91.8 | 88.1 |
-| start_up | startup.ready_us | at most 50 us | 21.2 | 22.2 (b) | 21.7 | 20.7 |
-| tg_ron_swing (own row) | tg_ron.ron_max_kohm | at most 10 kohm | 0.87 | 2.71 | 1.39 | 0.39 |
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| dc_gain | dcgain.gain_db | -0.3 to 0.3 dB | 0.003 (trtol 10) | | |
+| wake_up | wakeup.wake_us | at most 50 us | | | 36.7 |
+| start_up | startup.ready_us | at most 50 us | 27.7 (trtol 10) | 37.2 | |
+| vicm_release (own) | wakeup.vicm_err_mv | at most 30 mV | | | 124.8 (missed) |
+| pm_ota1 | loops.pm1_deg | at least 60 deg | 86.1 | 88.4 | 85.7 |
 
-Over six fixed-seed mismatch samples at tt: dc_gain_mismatch -0.0014 to -0.0002 dB;
-gain_50k_mismatch -3.005 to -3.000 dB; thd_mismatch -90.7 to -85.6 dBc in the four samples that
-had finished when this table was written (the other two run in CI); the stretch row offset,
-mean plus and minus three sigma, -13.0 to +16.0 mV. The stretch rows thd_stretch (-66 dBc) and
-wake_up_stretch (40 us) are met at every corner above.
+The whole sign-off in CI runs every row at every corner and sample; its figures are in the CI
+log.
 
-Not met, and on the pending list: noise and model_fosc (the model is not built), selftest_pass and
-selftest_mismatch (the judge, which makes the pass flag, is not built), and the judge's logic and
-flow rows.
+## Test mode
 
-Test mode: the selftest bench (500 us, test raised at 5 us) prints the period of the oscillation
-in clocks (period_clocks, 46 in the ideal loop), fosc_khz, and the amplitudes of v1 and v2
-(amp_mv, amp2_mv); its pass flag waits for the judge. At tt (the CI run of the selftest bench,
-schematic, read again by the present post) the loop oscillates at 46 clocks in each of 20
-periods, 43.48 kHz, as the ideal loop does, with v1 at 681 mV and v2 at 556 mV peak, against
-0.68 V and 0.56 V in the ideal loop; the same holds at ss_hot and ff_hot, and at ss_cold two of
-20 periods are cut short by a stray decision (design notes). That CI run's own post counted every rising edge of the
-decision and printed 13.4 clocks (design notes).
+The selftest bench raises test at 18 us, after the release at every corner, and runs 439 us. It
+prints the period in clocks, fosc_khz, the amplitudes of v1 and v2, and periods_off, the number
+of periods more than one clock from the median, held at 0 by the project's rows selftest_periods
+(every corner) and selftest_periods_mismatch (four samples). At tt the loop ran at 45 clocks in
+every one of 20 periods (44.44 kHz, schematic, hand-written clock generator before its last
+flip-flop change), one clock short of the ideal loop's 46.
 
-Where the figures come from: i_active and i_powerdown from `signoff sim signoff/ludra.toml supply
---corner tt,ff_hot --samples 0`; the loops and tg_ron rows from one `signoff sim` of both benches
-at all four corners; the mismatch figures from `signoff sim ... BENCH --corner tt` with its
-samples; each other cell from `signoff sim ... BENCH --corner C --samples 0`. All are schematic
-simulations; the loops bench is an AC analysis with each phase's switches held, the others are
-transient runs of the whole filter with its clock generator. (a): run with the looser tolerances
-first tried (reltol 3e-3, trtol 20), before they were found to flip latches (design notes); CI
-runs every cell again with the configuration's tolerances. (b): in CI the same bench at ss_cold
-traced a precharge that nothing had raised and gave no figure; the row is pending (design notes).
+## The drawn first integrator
+
+layout/ludra_int1.py draws ludra_int1 with klayout.db (`make layout` writes
+build/gds/ludra_int1.gds; `make layout-png` draws the picture below). All transistors sit in one
+row under a channel of met3 tracks, one track a net, and the capacitor array stands above it.
+
+![ludra_int1](doc/ludra_int1_layout.png)
+
+- The capacitor array is 14 by 15 units in a ring of dummy units whose plates are both on vss. The
+  units of Cin, Cfb, Cq (fixed and test parts), CI1 and the CMFB capacitors are spread
+  symmetrically about the centre in both axes, with the p side's top-plate spines on the left and
+  the n side's on the right. Odd counts cannot centre exactly: the test part of Cq sits 0.1 pitch
+  off centre and CI1 0.04.
+- The OTA's input pair is interdigitated ABBA four times on a shared tail; sinks and top sources
+  are ABBA, and the cascodes are interdigitated. The p-side switch strips are mirrored to make the
+  n side.
+- signoff/ludra_int1.toml (kind analog) checks it: zero DRC errors in KLayout's deck and in
+  Magic's full rules, and an LVS match in netgen (306 devices and 40 ports). In the run of `.ci/run` in a fresh clone of commit
+  fb7a16e, signoff reported an area of 96,093 um2 (315 by 303 um) and 4,511 fF of
+  extracted wiring (gp 349 fF, v1p 469 fF, cmc 189 fF), and the planted layout fault was caught
+  by LVS.
+- Its one row, int1_pm_ota1, runs the loops bench with ludra_int1 extracted and the rest of the
+  filter from its schematic. Kind analog signs a row off only on a bench whose every cell is drawn,
+  so this row stands on the pending list although it is met at every corner: 86.1 deg at tt,
+  88.4 at ss_cold, 86.7 at ss_hot and 85.7 at ff_hot (extracted, same run), against at least 60.
 
 ## Power-up
 
 In power-down, and until the bias is valid, the integrators are precharged: the OTA-side plates
 sit at vcmi and the outputs at vcm. ludra_bias raises bok once the reference current flows and vcm
-and vcmi have settled, and the clock generator releases the precharge 4 clocks after bok. ibias
-and en can come in either order. bok is a latch, set when three checks pass together for about
-300 ns and cleared while en is low or the reference current is missing:
+and vcmi have settled, and the clock generator, whose ready count and test synchroniser are
+cleared while en or bok is low, releases the precharge two to three clocks after bok. ibias and en
+can come in either order. bok is a latch, set when three checks pass together for about 300 ns
+and cleared while en is low or the reference current is missing:
 
 | check | passes when |
 |---|---|
@@ -102,39 +105,17 @@ and en can come in either order. bok is a latch, set when three checks pass toge
 
 The vcmi check does most of the work. While the precharge is on, about 20 pF of integrating
 capacitors tie vcm to vcmi, so as long as vcm moves the vcmi buffer carries the current and bok
-stays low. That holds through a supply ramp too, where vcm follows vdd/2: in the startup bench
-the precharge releases 3.3 to 4.8 us after the end of the 10 us ramp. The vcm window is wide on purpose,
-because the precharged OTA outputs draw a few uA of DC current from vcm (design notes). The
-window references go off about 300 ns after bok is set, so the detector adds about 0.3 uA in
-operation; ludra_bias draws 39.3 uA at tt (bias_wake).
+stays low. That holds through a supply ramp too, where vcm follows vdd/2. The window references
+go off about 300 ns after bok is set, so the detector adds about 0.3 uA in operation.
 
-The figures below were taken with the ready chain and the test synchroniser of ludra_clkgen cleared
-while en or bok is low, which the clock generator of this branch does not do yet (it counts 4
-clocks from en). Schematic, one run of each bench at each corner, CPU seconds in brackets. The
-wakeup runs at tt and ff_hot are of the committed ludra_bias; the others (marked c) are of the
-version before its last fix, which switched the window references off with bok itself and
-had no inverters sharpening the set (design notes):
-
-| figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| wakeup.wake_us | at most 50 us (stretch 40) | 31.2 (369 s) | 35.7 (305 s) c | 31.7 (362 s) |
-| wakeup.release_us | | 7.25 | 11.75 c | 7.75 |
-| wakeup.vicm_err_mv | at most 30 mV | 21.1 | 5.6 c | 32.0 (missed; 29.0 c) |
-| wakeup_late.wake_us | at most 50 us (stretch 40) | 36.2 (358 s) c | 40.7 (293 s) c | 36.7 (458 s) c |
-| wakeup_late.release_us | | 12.25 c | 16.75 c | 12.75 c |
-| wakeup_late.vicm_err_mv | at most 30 mV | 21.1 c | 5.2 c | 29.0 c |
-| startup.ready_us | at most 50 us | 28.2 (285 s) c | 27.2 (338 s) c | 28.7 (285 s) c |
-| bias_wake.bok_ns | | 1301 | 1440 | 1470 |
-| bias_wake.idd_ua | | 39.3 | 37.3 | 41.4 |
-| supply.ipd_ua | at most 3 uA, ff_hot | | | 0.083 (161 s) c |
-
-release_us counts from en, so in wakeup_late it includes the 5 us that ibias comes late. Most of
-the common-mode error at release is not a settling error. The precharge holds the OTA inputs at
-vcmi, and in operation they settle lower (0.436 V against 0.456 V at release at tt), most likely
-by the charge that the top-plate switches inject (not checked). The error is then about 21 mV
-at tt, 5 mV at ss_cold and 29 to 32 mV at ff_hot whenever the release comes, and the last run at
-ff_hot misses the 30 mV row by 2 mV. wakeup_late at ss_cold (40.7 us) misses the 40 us stretch
-of wake-up. The bias_wake rows of the crossings below were run again with the committed cell.
+The wakeup_late bench steps ibias in 5 us after en. Both wake-up benches print the OTA input
+common mode at release against its settled level (vicm_err_mv), held by the project's rows
+vicm_release and vicm_release_late within 30 mV. These rows are not met. The release itself now
+waits for the references, but in operation the OTA inputs settle well below vcmi with the
+hand-written clock generator (at ff_hot 0.34 to 0.44 V against 0.467 V at release, 125 mV in
+`signoff sim signoff/ludra.toml wakeup --corner ff_hot`, schematic of the rest, ludra_int1
+extracted), most likely by the charge that the top-plate switches inject on its sharper edges.
+With the first clock generator the same error was 21 mV at tt and 32 mV at ff_hot.
 
 ## Crossings
 
@@ -144,7 +125,7 @@ crossings/ludra_crossings.toml at four corners, two runs at a time, and leaves t
 build/crossings/spec/table.md and values.csv. The passives-against-transistors corners are taken
 at 1.62 V, slow with -40 C (threshold highest, so switch resistance and headroom are worst, and low
 resistors put vcmi lowest) and fast with 125 C (least mobility and most leakage, and high resistors
-put vcmi highest). The configuration gives the reasons beside each corner.
+put vcmi highest).
 
 | corner | process | res, cap | vdd | temp |
 |---|---|---|---|---|
@@ -153,17 +134,16 @@ put vcmi highest). The configuration gives the reasons beside each corner.
 | ss_passives_low | ss | low | 1.62 V | -40 C |
 | ff_passives_high | ff | high | 1.62 V | 125 C |
 
-One run of each bench at each corner, schematic, with today's ludra_clkgen and ludra_comp (both
-are being replaced, so clkgen_phases and comp_decision will change). The whole set took about
-6.5 minutes on two cores, most of it clkgen_phases (118 to 129 s a run); comp_decision took 18 to
-21 s, cmfb_tran 7 to 8 s, and every other run 4 s or less.
+The table comes from one run of `make crossings`, schematic, made with the first (generated)
+clock generator and the bias block as it is today. The clkgen_phases and comp_decision rows were
+not run again with the hand-written clock generator, so those two rows describe the earlier cell.
 
 | row | limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
 | ota_pm (ota_ac.pm_deg) | at least 60 deg | 85.5 | 85.1 | 85.5 | 85.1 |
 | tg_ron_swing (tg_ron.ron_max_kohm) | at most 10 kohm | 2.71 | 0.90 | 2.71 | 0.90 |
-| clk_nonoverlap (clkgen_phases.gap_ns) | at least 0 ns | 18.8 | 9.6 | 15.2 | 11.9 |
-| clk_test_entry (clkgen_phases.tact_ok) | 1 | 1 | 1 | 1 | 1 |
+| clk_nonoverlap (clkgen_phases.gap_ns), earlier cell | at least 0 ns | 18.8 | 9.6 | 15.2 | 11.9 |
+| clk_test_entry (clkgen_phases.tact_ok), earlier cell | 1 | 1 | 1 | 1 | 1 |
 | ota_ugf (ota_ac.ugf_mhz) | | 14.3 | 9.9 | 14.3 | 9.9 |
 | ota_gain (ota_ac.dc_gain_db) | | 69.6 | 68.7 | 69.6 | 68.7 |
 | ota_gain_swing (ota_ac.gain_swing_db) | | 68.9 | 66.5 | 68.9 | 66.5 |
@@ -175,81 +155,75 @@ are being replaced, so clkgen_phases and comp_decision will change). The whole s
 | bias_vcmi (bias_wake.vcmi_v) | | 0.444 | 0.424 | 0.387 | 0.492 |
 | swn_ron (swn_ron.ron_kohm) | | 1.61 | 1.04 | 1.61 | 1.04 |
 | cap_unit (caps.unit_ff) | | 57.9 | 42.8 | 42.8 | 57.9 |
-| comp_decision (comp_decision.tdec05_ns) | | 2.12 | 1.31 | 2.12 | 1.31 |
-| clk_early (clkgen_phases.early_ns) | | 6.34 | 3.21 | 5.10 | 3.98 |
+| comp_decision (comp_decision.tdec05_ns), earlier cell | | 2.12 | 1.31 | 2.12 | 1.31 |
+| clk_early (clkgen_phases.early_ns), earlier cell | | 6.34 | 3.21 | 5.10 | 3.98 |
 
-Every block works at every crossing and meets every bounded row. The comparator decides in at
-most 2.1 ns against a non-overlap gap of at least 9.6 ns. ota_ac, tg_ron, swn_ron and
+Every block worked at every crossing and met every bounded row. ota_ac, tg_ron, swn_ron and
 comp_decision hold no kit resistor or capacitor, so the passives do not move them. The one figure
 that the passives move far is vcmi, from 0.387 V (ss, low resistors) to 0.492 V (ff, high
-resistors), because vcmi is vdd/8 plus a current into a poly resistor. No block bench judges what
-that does to the whole filter, and the whole-filter benches were not run at the crossings.
+resistors), because vcmi is vdd/8 plus a current into a poly resistor. The whole-filter benches
+were not run at the crossings.
 
 ## Sign-off
 
 Sign-off needs `signoff`, installed on the machine (see `signoff help`). `signoff run
 signoff/ludra.toml` simulates every row of the specification at every corner and mismatch sample,
-plants the faults, and ends with one line: only **SIGNOFF PASS** is signed off. The last whole run
-(CI, 94 minutes on eight cores) failed one row outside the pending list, start_up at ss_cold,
-which now stands on it, so Ludra should end **SIGNOFF OPEN**: every failing row is on the
-pending list, signoff/pending, which CI prints. That whole run has not been repeated since.
-That list holds the rows of the Python model (noise, model agreement), of the judge (pass flag,
-logic bench, reset test, flow), and the parts not built: the model, the judge, the drawn first
-integrator, three of the four planted faults and the datasheet.
+plants the faults, and ends with one line; `signoff run signoff/ludra_int1.toml` does the same
+for the drawn first integrator with DRC and LVS. Only **SIGNOFF PASS** is signed off. SIGNOFF
+OPEN means that everything that failed stands on the pending list, signoff/pending, which CI
+prints with its reasons. The pending list holds the rows of the Python model and of the judge,
+the drawn integrator's row int1_pm_ota1 (above), and vicm_release and vicm_release_late
+(Power-up).
 
-The specification's limits are in signoff/ludra.limits.toml, an equal copy of the locked file;
-signoff/ludra.toml lists the cells, benches and faults and adds one row of the project's own
-(tg_ron_swing).
+The specification's limits are in signoff/ludra.limits.toml and signoff/ludra_int1.limits.toml,
+equal copies of the locked files. signoff/ludra.toml lists the cells (ludra_int1 with its layout),
+benches and faults and adds the project's own rows: tg_ron_swing, vicm_release,
+vicm_release_late, selftest_periods and selftest_periods_mismatch. The planted faults are a
+cascode slip in ludra_ota aimed at pm_ota2 (tests/faults/ota_cascode_length.patch) and a layout
+slip that takes the n side's CMFB sense from v1p (tests/faults/int1_sense_one_output.patch),
+caught by LVS.
 
 ## Two commands
 
-On a fresh machine with the tools of the kit (ngspice, signoff, Python 3 with pip):
+On a fresh machine with the tools of the kit (ngspice, Magic, netgen, KLayout with $PYTHON_EXE,
+signoff, Python 3 with pip):
 
 ```
 make -j8 typical     # the whole filter at tt, each bench once, figures printed
 make test            # the measurement code's tests
 ```
 
-Both install the Python packages of requirements.txt first. `make signoff` runs the whole
-sign-off as CI does; `.ci/run` is the CI script.
+Both install the Python packages of requirements.txt first, and `make typical` draws ludra_int1
+first. Until the judge exists, `make -j8 typical` exits non-zero for one reason alone: the
+selftest bench prints no pass flag, so the rows selftest_pass and selftest_mismatch have no value.
+Every other bench prints its figures. `make signoff` runs both sign-offs as CI does; `.ci/run` is
+the CI script.
 
 ## Run times
 
-Each whole-filter bench prints its simulated time and the CPU time of its run (cpu_s). Measured
-at tt on this machine, one thread a run:
+Each whole-filter bench prints its simulated time and the CPU time of its run (cpu_s).
 
-| bench | simulated | CPU s at tt | CPU s, other corners | runs in `signoff run` |
+| bench | simulated, before | simulated, now | CPU s at tt, before | CPU s at tt, now |
 |---|---|---|---|---|
-| dcgain | 100 us | 377 to 420 | 407 to 562 | 4 corners + 6 samples |
-| response | 120 us | 462 | 329 to 498 | 4 corners + 6 samples |
-| thd | 200 us | 770 | 505 to 1013 | 4 corners + 6 samples |
-| wakeup | 80 us | 281 | 309 to 476 | 4 corners |
-| startup | 80 us | 317 | 332 to 473 | 4 corners |
-| supply | 60 us | 182 | 164 (ff_hot) | tt and ff_hot |
-| selftest | 500 us | 3120 | see the CI log | 4 corners + 4 samples |
-| loops | AC | 10 | 10 | 4 corners, and 4 more for the planted fault |
-| tg_ron | DC | under 2 | under 2 | 4 corners |
+| dcgain | 100 us | 85 us | 377 to 420 | 212 (trtol 10) |
+| startup | 80 us | 80 us | 317 | 220 (trtol 10) |
+| wakeup | 80 us | 80 us | 281 | |
+| selftest | 500 us | 439 us | 3120 | |
 
-These were measured with four to eight runs sharing the eight cores. The architecture's estimate
-of 5 CPU-minutes for 400 us of whole-filter transient was low by a factor of two to three: a run
-costs 2.6 to 5 CPU-seconds a simulated microsecond, most of it in the device models of the clock
-generator's 426 transistors, two thirds of the filter's 655.
-
-A whole `signoff run` makes 60 runs. Without the selftest bench they come to about 5.7
-CPU-hours; the selftest bench's eight runs of 500 us, at 3 to 5 CPU-seconds a microsecond with
-its time-step guard, add 3.3 to 5.6 more, so CI takes well over an hour on this machine's eight
-cores. On a machine of two cores it would exceed CI's 120 minutes; a leaner clock generator is
-the first saving to make.
+Before: the first clock generator (426 transistors), SAR load on its own sources, no KLU, four to
+eight runs sharing the eight cores. Now: the hand-written clock generator (215 transistors), the
+SAR load on the filter's phases, KLU, ludra_int1 extracted.
 
 ## Files
 
 | folder | what |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ludra_ota, ludra_cmfb, ludra_tg, ludra_swn, ludra_cap1, ludra_cap2, ludra_bias, ludra_clkgen, ludra_comp, and the levels ludra_int1, ludra_int2, ludra_top |
+| layout/ | the klayout.db script of ludra_int1 and the script of its picture |
 | benches/ | plain ngspice decks: the whole-filter benches, loops, and the block benches |
 | ludra/ | measurement code run as each bench's post (`python3 -m ludra.post BENCH`), and the ideal unit-set model |
-| tools/ | generators of ludra_cap1, ludra_cap2 and ludra_clkgen (`make cells`) |
+| tools/ | generator of ludra_cap1 and ludra_cap2 (`make cells`) |
 | tests/ | tests of the measurement code; tests/cases/ holds their waveforms, written by tests/cases/make_cases.py; tests/faults/ the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, run once outside CI (`make crossings`) |
-| doc/ | design notes (each failure met and its fix), the review table, the judge description |
+| doc/ | design notes (each failure met and its fix), the review table, the judge description, the layout picture |

@@ -84,12 +84,12 @@ schematic simulations at tt unless a corner is named.
 - **Missing save.** A bench saved too few vectors to see vdd. Fix: the save list names it.
 - **Clock generator rewritten by hand.** The generated cell had 422 transistors and RC delay
   stages (a long PMOS into a MIM load), whose slow ramps cost Newton iterations. The hand-written
-  cell has 298 transistors and takes its delays from long-channel inverters: L = 1 um for the
+  cell has 215 transistors and takes its delays from long-channel inverters: L = 1 um for the
   early lead, L = 1.5 um and 4 um for the non-overlap. In the clkgen_phases bench (100 fF on every
   output) the gap is 6.2 ns at tt, 9.0 ns at ss_cold and 5.2 ns at ff_hot, and the early phases lead
-  by 1.26, 1.83 and 1.06 ns. The flip-flops are master-slave latches on phi1 and phi2, so the
-  non-overlap itself keeps the hold time, and each latch's loop gate opens on the early phase before
-  its input gate closes on the late one. The ready count is a two-bit Gray count from the clear
+  by 1.26, 1.83 and 1.06 ns (figures of the first version of the cell, whose phase chain is
+  today's). The flip-flops are master-slave latches on phi1 and phi2, so the non-overlap itself
+  keeps the hold time. The ready count is a two-bit Gray count from the clear
   (en and bok), which releases the precharge two to three clocks after bok rises instead of four
   from en.
 - **Strobe in the middle of the transfer.** The first strobe gate was g2 and tse and tact, with g2
@@ -103,6 +103,13 @@ schematic simulations at tt unless a corner is named.
   long step had carried a weakly held node to the other state. Fix: slave NOR 1.68 um in series and
   its loop inverter 0.84/1.68 um, master NAND pull-down doubled. The precharge pulse now follows
   only a rising ts (ts and not tsd), so a ts that falls when test is low cannot raise it.
+- **Latch nodes that floated.** In the next version each latch's loop gate opened on the early
+  phase, before the input gate turned on with the late one, so the latch node floated for that
+  lead. The startup bench at tt (with bok still following en) released the precharge during the
+  supply ramp and raised it again at 6.29 us, and at ss_cold the integrated filter traced 33
+  unbidden precharges. Fix: the loop gate takes the same late phase as the input gate, inverted,
+  so the loop closes as the input opens. With trtol 7 (Simulation, below) the startup bench at
+  ss_cold then ran clean.
 
 ## Whole filter
 
@@ -215,3 +222,13 @@ schematic simulations at tt unless a corner is named.
   (ready_us 37.2). Fix: trtol 7 for every whole-filter run. Whether the flip is in the latch or in
   the solver is open: a latch that must be guarded by a tolerance is not yet the robust storage
   the design asks for.
+- **Test-mode period one clock short, and the stray decisions (open).** With the hand-written
+  clock generator the selftest bench at tt gave 45 clocks in every one of 20 periods (44.44 kHz),
+  where the first clock generator gave 46: at each rising zero crossing the decision went high
+  one strobe early, with v1 at about -20 mV, while the falling crossings followed v1. The strobe
+  now comes one slow inverter after phi2 falls. Neither this nor the stray decisions that cut 2 of
+  20 periods short at ss_cold with the first clock generator has a cause found yet.
+- **Self-test entered before the release.** With the release waiting for bok, the precharge
+  released 7 to 12 us after en, later than the test raised at 5 us, so the test entry's own
+  precharge never showed and the post failed the run. Fix: test rises at 18 us, and the run is
+  439 us (the release, then 17.5 periods of 48 clocks).
