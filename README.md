@@ -58,9 +58,22 @@ log.
 The selftest bench raises test at 18 us, after the release at every corner, and runs 439 us. It
 prints the period in clocks, fosc_khz, the amplitudes of v1 and v2, and periods_off, the number
 of periods more than one clock from the median, held at 0 by the project's rows selftest_periods
-(every corner) and selftest_periods_mismatch (four samples). At tt the loop ran at 45 clocks in
-every one of 20 periods (44.44 kHz, schematic, hand-written clock generator before its last
-flip-flop change), one clock short of the ideal loop's 46.
+(every corner) and selftest_periods_mismatch (four samples). The run of `.ci/run` in a fresh
+clone of commit fb7a16e (ludra_int1 extracted, the rest schematic) gave:
+
+| run | period (clocks) | fosc (kHz) | periods off | v1, v2 peak (mV) | CPU s |
+|---|---|---|---|---|---|
+| tt | 44 | 45.45 | 0 | 703, 569 | 2854 |
+| ss_cold | no figure: 37 unbidden precharges | | | | |
+| ss_hot | 46 | 43.48 | 0 | 697, 565 | 2543 |
+| ff_hot | 44 | 45.45 | 0 | 707, 571 | 2919 |
+| tt, sample 1 | 44 to 47 | 43.98 | 8 | 704, 569 | 2714 |
+| tt, sample 2 | 44 to 46 | 44.51 | 0 | 704, 569 | 2796 |
+| tt, sample 3 | 46 | 43.48 | 0 | 702, 568 | 2652 |
+| tt, sample 4 | no figure: unbidden precharges at 29.0 and 168.5 us | | | | |
+
+The ideal loop gives 46 clocks. Every period is not yet the same number of clocks at every corner
+and sample, and two runs are void because latches of the clock generator flipped (design notes).
 
 ## The drawn first integrator
 
@@ -208,7 +221,7 @@ Each whole-filter bench prints its simulated time and the CPU time of its run (c
 | dcgain | 100 us | 85 us | 377 to 420 | 212 (trtol 10) |
 | startup | 80 us | 80 us | 317 | 220 (trtol 10) |
 | wakeup | 80 us | 80 us | 281 | |
-| selftest | 500 us | 439 us | 3120 | |
+| selftest | 500 us | 439 us | 3120 | 2854 (CI run, eight runs at once) |
 
 Before: the first clock generator (426 transistors), SAR load on its own sources, no KLU, four to
 eight runs sharing the eight cores. Now: the hand-written clock generator (215 transistors), the

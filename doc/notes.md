@@ -232,3 +232,9 @@ schematic simulations at tt unless a corner is named.
   released 7 to 12 us after en, later than the test raised at 5 us, so the test entry's own
   precharge never showed and the post failed the run. Fix: test rises at 18 us, and the run is
   439 us (the release, then 17.5 periods of 48 clocks).
+- **Latches still flip at trtol 7 (open).** In the run of `.ci/run` in a fresh clone of commit
+  fb7a16e, the dcgain run at tt traced an unbidden precharge at 28.76 us, the selftest run at
+  ss_cold 37 of them and the selftest run of mismatch sample 4 two more. trtol 7 is therefore no
+  fix. The storage itself must change: latches whose every node is the output of a static gate
+  (a NAND-based edge-triggered flip-flop with clear), and a release latch that only the clear can
+  reset, so that no flip of the count can raise the precharge once it has fallen.
