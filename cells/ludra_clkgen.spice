@@ -1,40 +1,53 @@
 * Ludra clock generator: two-phase clocks, early phases, ready count, test entry and strobe
 
-* Static master-slave flip-flop on the two phases, cleared while rst is high. Each latch holds
-* through an inverter loop whose gate takes the same phase as its input gate, inverted, so the
-* loop closes as the input opens and the latch node never floats, whatever the supply or the
-* time step. The input changes only in the other phase.
+* Static master-slave flip-flop on the two phases, cleared while rstb is low. Each latch is four
+* NAND gates, a gated set-reset latch, so every node is driven by a static gate and none is held
+* through a pass gate; the phases never overlap, so the master and slave are never open together.
 .subckt ludra_clkgen_flop d q qb p1 p1b p2 p2b rst rstb vdd vss
 
-* master, transparent in phi1, cleared with y high
-xmin d p1 m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; input gate
-xmip d p1b m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; input gate
-xman1 y m mn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; NAND with rstb, series pair doubled
-xman2 mn rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair
-xmap1 y m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xmap2 y rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; clear
-xmfn z y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; loop inverter, logic minimum
-xmfp z y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; twice the NMOS
-xmln z p1b m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; loop gate, closed outside phi1
-xmlp z p1 m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; loop gate
+* master, open in phi1
+xmsn1 ms_s d msx0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; three in series, 3x
+xmsn2 msx0 p1 msx1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
+xmsn3 msx1 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
+xmsp1 ms_s d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmsp2 ms_s p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmsp3 ms_s rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmrn1 mr_r ms_s mrx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
+xmrn2 mrx0 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series stack
+xmrp1 mr_r ms_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmrp2 mr_r p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmqn1 m ms_s mqx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
+xmqn2 mqx0 mb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series stack
+xmqp1 m ms_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmqp2 m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmbn1 mb mr_r mbx0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; three in series, 3x
+xmbn2 mbx0 m mbx1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
+xmbn3 mbx1 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
+xmbp1 mb mr_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmbp2 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmbp3 mb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 
-* slave, transparent in phi2, cleared with q low
-xsin y p2 s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; input gate
-xsip y p2b s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; input gate
-xsan1 q s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; NOR with rst, drives up to eight gates
-xsan2 q rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; clear
-xsap1 sp s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; series pair doubled
-xsap2 q rst sp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; series pair
-xsfn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; loop inverter and complement output, up to six gates
-xsfp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; twice the NMOS
-xsln qb p2b s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; loop gate, closed outside phi2
-xslp qb p2 s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; loop gate
-
-* estimated wire load
-cw_m m vss 0.5f
-cw_y y vss 1f
-cw_s s vss 0.5f
-cw_q q vss 1f
+* slave, open in phi2, drives up to eight gates
+xssn1 ss_s m ssx0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; three in series, 3x
+xssn2 ssx0 p2 ssx1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
+xssn3 ssx1 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
+xssp1 ss_s m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xssp2 ss_s p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xssp3 ss_s rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xsrn1 sr_r ss_s srx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
+xsrn2 srx0 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series stack
+xsrp1 sr_r ss_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xsrp2 sr_r p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xsqn1 q ss_s sqx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
+xsqn2 sqx0 qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series stack
+xsqp1 q ss_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xsqp2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xsbn1 qb sr_r sbx0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; three in series, 3x
+xsbn2 sbx0 q sbx1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
+xsbn3 sbx1 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
+xsbp1 qb sr_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xsbp2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xsbp3 qb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 .ends ludra_clkgen_flop
 
 .subckt ludra_clkgen clk en bok test dec decb phi1 phi1b phi2 phi2b s1t t1t s1b s1bb r1b r1bb

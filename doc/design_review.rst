@@ -120,10 +120,10 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
      - Flip-flops that a long time step, a looser tolerance or KLU could flip raised an unbidden
        precharge (start_up at ss_cold void).
      - serious
-     - Static master-slave flip-flops in ludra_clkgen whose loop gates take the same phase as
-       their input gates, cleared while en or bok is low. At trtol 8 and 10 latches still flipped
-       across a clock edge, so every run uses trtol 7, ngspice's default (design notes,
-       Simulation); whether the latch or the solver is at fault is open.
+     - Master-slave flip-flops in ludra_clkgen built of NAND set-reset latches (no node held
+       through a pass gate), cleared while en or bok is low, and trtol 7, ngspice's default. The
+       earlier pass-gate latches flipped at trtol 7 to 10 (design notes, Simulation); the NAND
+       latches ran clean in the four runs made with them, which is not yet a proof.
      - startup and selftest at every corner in CI (the posts fail a run whose precharge rises
        unbidden), with KLU. The runs at reltol 3e-3 and trtol 20 were not made, because trtol 8
        already flipped latches.

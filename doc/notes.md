@@ -235,6 +235,10 @@ schematic simulations at tt unless a corner is named.
 - **Latches still flip at trtol 7 (open).** In the run of `.ci/run` in a fresh clone of commit
   fb7a16e, the dcgain run at tt traced an unbidden precharge at 28.76 us, the selftest run at
   ss_cold 37 of them and the selftest run of mismatch sample 4 two more. trtol 7 is therefore no
-  fix. The storage itself must change: latches whose every node is the output of a static gate
-  (a NAND-based edge-triggered flip-flop with clear), and a release latch that only the clear can
-  reset, so that no flip of the count can raise the precharge once it has fallen.
+  fix. The storage itself had to change. Fix: each latch of the flip-flops is now a gated
+  set-reset latch of four NAND gates (the clear on the set gate and on one latch gate), so every
+  node is the output of a static gate and none is held through a pass gate; master on phi1,
+  slave on phi2. With it the dcgain run at tt (gain_db 0.0036) and the wakeup run at ff_hot,
+  which had both flipped, ran clean, and startup at tt gave 27.7 us. The startup run at ss_cold
+  traced no flip but its output still wandered by about 3 mV at 80 us, so start_up at ss_cold
+  failed as not settled (open, cause not found). Only these four runs were made with it.
