@@ -73,7 +73,9 @@ clone of commit fb7a16e (ludra_int1 extracted, the rest schematic) gave:
 | tt, sample 4 | no figure: unbidden precharges at 29.0 and 168.5 us | | | | |
 
 The ideal loop gives 46 clocks. Every period is not yet the same number of clocks at every corner
-and sample, and two runs are void because latches of the clock generator flipped (design notes).
+and sample, and two runs are void because the pass-gate latches of the clock generator flipped
+(design notes). The flip-flops are now NAND latches, and the selftest bench has not been run
+with them.
 
 ## The drawn first integrator
 
@@ -224,7 +226,7 @@ Each whole-filter bench prints its simulated time and the CPU time of its run (c
 | selftest | 500 us | 439 us | 3120 | 2854 (CI run, eight runs at once) |
 
 Before: the first clock generator (426 transistors), SAR load on its own sources, no KLU, four to
-eight runs sharing the eight cores. Now: the hand-written clock generator (215 transistors), the
+eight runs sharing the eight cores. Now: the hand-written clock generator (235 transistors), the
 SAR load on the filter's phases, KLU, ludra_int1 extracted.
 
 ## Files

@@ -84,7 +84,7 @@ schematic simulations at tt unless a corner is named.
 - **Missing save.** A bench saved too few vectors to see vdd. Fix: the save list names it.
 - **Clock generator rewritten by hand.** The generated cell had 422 transistors and RC delay
   stages (a long PMOS into a MIM load), whose slow ramps cost Newton iterations. The hand-written
-  cell has 215 transistors and takes its delays from long-channel inverters: L = 1 um for the
+  cell has 235 transistors (with the NAND flip-flops) and takes its delays from long-channel inverters: L = 1 um for the
   early lead, L = 1.5 um and 4 um for the non-overlap. In the clkgen_phases bench (100 fF on every
   output) the gap is 6.2 ns at tt, 9.0 ns at ss_cold and 5.2 ns at ff_hot, and the early phases lead
   by 1.26, 1.83 and 1.06 ns (figures of the first version of the cell, whose phase chain is
