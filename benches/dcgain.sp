@@ -1,6 +1,7 @@
 Ludra DC gain and offset from settled outputs at +0.5 V and -0.5 V
 .include benches/frame.spice
 .include benches/sources.spice
+.include benches/reference.spice
 ven en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vtest test_s 0 0
 vinp inp_s 0 pwl(0 {vdd/2+0.25} 42.5u {vdd/2+0.25} 42.502u {vdd/2-0.25})

@@ -1,6 +1,7 @@
 Ludra oscillation-based self-test at the transistor level
 .include benches/frame.spice
 .include benches/sources.spice
+.include benches/reference.spice
 ven en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vtest test_s 0 pwl(0 0 18u 0 18.002u {vdd})
 vinp inp_s 0 {vdd/2}

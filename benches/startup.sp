@@ -1,8 +1,7 @@
 Ludra start-up after a 10 us supply ramp, enabled, with 0.5 V differential at the input
 .include benches/frame.spice
 vsup vdd_s 0 pwl(0 0 10u {vdd})
-iref 0 ibias 10u
-rref ibias 0 10meg
+.include benches/reference.spice
 vclkraw clkraw 0 pulse(0 1 250n 2n 2n 248n 500n)
 bclk clk_s 0 v = v(vdd_s) * v(clkraw)
 ben en_s 0 v = v(vdd_s)

@@ -1,6 +1,7 @@
 Ludra supply current, active with a 20 kHz full-scale tone, then powered down
 .include benches/frame.spice
 .include benches/sources.spice
+.include benches/reference.spice
 ven en_s 0 pwl(0 0 0.5u 0 0.502u {vdd} 30u {vdd} 30.002u 0)
 vtest test_s 0 0
 vinp inp_s 0 sin({vdd/2} 0.25 20k 0 0 0)

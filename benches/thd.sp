@@ -1,6 +1,7 @@
 Ludra THD of a 20 kHz tone at 1 Vpp differential
 .include benches/frame.spice
 .include benches/sources.spice
+.include benches/reference.spice
 ven en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vtest test_s 0 0
 vinp inp_s 0 sin({vdd/2} 0.25 20k 0 0 0)

@@ -1,9 +1,6 @@
 Ludra wake-up from enable with the reference current arriving 5 us after enable
 .include benches/frame.spice
-vsup vdd_s 0 {vdd}
-vclk clk_s 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
-vtrefp trefp_s 0 {vdd/2+0.175}
-vtrefn trefn_s 0 {vdd/2-0.175}
+.include benches/sources.spice
 iref 0 ibias pwl(0 0 10u 0 10.05u 10u)
 rref ibias 0 10meg
 ven en_s 0 pwl(0 0 5u 0 5.002u {vdd})
