@@ -3,7 +3,14 @@
 * Static master-slave flip-flop on the two phases, cleared while rstb is low. Each latch is four
 * NAND gates, a gated set-reset latch, so every node is driven by a static gate and none is held
 * through a pass gate; the phases never overlap, so the master and slave are never open together.
+* The reset side of each latch takes the inverted data (db, and mb for the slave), not the set
+* gate's output. Taken from the set gate, it raced the set gate on every opening edge while the
+* latch already held a one, and the slave's output dropped for 3 ns (Design notes, Whole filter).
 .subckt ludra_clkgen_flop d q qb p1 p1b p2 p2b rst rstb vdd vss
+
+* data inverted ahead of the clock
+xdbn db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+xdbp db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; twice the NMOS
 
 * master, open in phi1
 xmsn1 ms_s d msx0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; three in series, 3x
@@ -12,9 +19,9 @@ xmsn3 msx1 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 
 xmsp1 ms_s d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 xmsp2 ms_s p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 xmsp3 ms_s rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xmrn1 mr_r ms_s mrx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
+xmrn1 mr_r db mrx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
 xmrn2 mrx0 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series stack
-xmrp1 mr_r ms_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmrp1 mr_r db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 xmrp2 mr_r p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 xmqn1 m ms_s mqx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
 xmqn2 mqx0 mb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series stack
@@ -34,9 +41,9 @@ xssn3 ssx1 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 
 xssp1 ss_s m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 xssp2 ss_s p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 xssp3 ss_s rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xsrn1 sr_r ss_s srx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
+xsrn1 sr_r mb srx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
 xsrn2 srx0 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series stack
-xsrp1 sr_r ss_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xsrp1 sr_r mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 xsrp2 sr_r p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 xsqn1 q ss_s sqx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
 xsqn2 sqx0 qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series stack
@@ -48,6 +55,16 @@ xsbn3 sbx1 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 
 xsbp1 qb sr_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 xsbp2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 xsbp3 qb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+
+* hold charge on the latch nodes
+* About 50 fF on each node, against the 10 fF of gates alone, so no solution of one long time step
+* can carry a held node across. With the bare nodes every master of the clock generator went to
+* the other state at once within one 0.76 ns step in the non-overlap gap (Design notes, Whole
+* filter).
+xcm m vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
+xcmb mb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
+xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
 .ends ludra_clkgen_flop
 
 .subckt ludra_clkgen clk en bok test dec decb phi1 phi1b phi2 phi2b s1t t1t s1b s1bb r1b r1bb

@@ -242,3 +242,29 @@ schematic simulations at tt unless a corner is named.
   which had both flipped, ran clean, and startup at tt gave 27.7 us. The startup run at ss_cold
   traced no flip but its output still wandered by about 3 mV at 80 us, so start_up at ss_cold
   failed as not settled (open, cause not found). Only these four runs were made with it.
+- **The slave's output dropped at an opening edge.** In the run of `.ci/run` of commit 9e4cd08
+  nine runs traced unbidden precharges (dcgain at ss_cold and sample 4, response at tt, thd at
+  ss_cold and sample 5). The dcgain deck of sample 4, rerun here with the latch nodes saved,
+  traced three (63.01, 72.51 and 81.51 us), other instants than in CI. Each time the ready count's
+  output ra fell for 3 ns just after phi2 rose, while its master held a one. Cause: the reset gate
+  of each NAND latch took the set gate's output, so when the latch opened with its data and its
+  output both at one, the reset gate fell before the set gate and pulled the output down for a
+  moment, the static hazard of the four-NAND gated latch. Fix: the reset gate takes the inverted
+  data (an inverter on d in the master, mb in the slave), so it never falls while the data is
+  one. The same deck then ran clean, as did samples 5, dcgain at ss_cold and thd at ss_cold
+  (thd_dbc -84.0).
+- **Every master flipped at once in the non-overlap gap.** With the hazard gone, the response
+  bench at tt still traced one precharge at 61.02 us, as the CI run had (61.01 us). The saved
+  nodes showed all four masters of the clock generator going to the other state within one
+  0.76 ns step, 7 ns after the clock fell, with phi1 and phi2 both low, so every latch was
+  holding, and rstb and the supply still. Without KLU the same flip came at the same instant, so
+  the solver is not the cause. The bare latch nodes carry about 10 fF, so a step of 0.76 ns is long
+  against a node that a gate can swing by 1.8 V, and the discretised circuit has a solution with
+  the latch on either side. Fix: 50 fF MIM capacitors on each latch node of the flip-flops.
+- **The trapezoidal method, tried for CPU time.** On 11 us of the dcgain bench trap took 43% fewer
+  Newton iterations than gear. Over whole runs it flipped latches: the response run at tt traced
+  two precharges and thd at ss_cold five. phi2, at rest, rang from step to step (+-75 mV), the
+  steps then grew to 1.7 ns across phi1's rising edge and the ready count's latches came out of
+  that step half way. gear stays. Two other options gave nothing: an iteration limit of 40 (itl4)
+  left every count unchanged, since the rejected steps are rejected on truncation error, and a
+  50 ns step limit saved 3% of the iterations.
