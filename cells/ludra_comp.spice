@@ -43,6 +43,12 @@ xbp1 sb1 onb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 
 xbp2 sb2 q sb1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series stack
 xbp3 qb testb sb2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series stack
 
+* hold charge on the SR latch
+* 50 fF on q and on qb. With about 20 fF of gates alone, one long time step of a held phase could
+* carry the latch across, and the decision changed between strobes (Design notes, Whole filter).
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
+xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
+
 * estimated wire load
 cw_tail tail vss 2f ; estimated wire load
 cw_xp xp vss 1f ; estimated wire load

@@ -261,6 +261,16 @@ schematic simulations at tt unless a corner is named.
   the solver is not the cause. The bare latch nodes carry about 10 fF, so a step of 0.76 ns is long
   against a node that a gate can swing by 1.8 V, and the discretised circuit has a solution with
   the latch on either side. Fix: 50 fF MIM capacitors on each latch node of the flip-flops.
+- **Decisions that changed between strobes.** The selftest run at ss_cold with reltol 3e-3 and
+  trtol 20 (outside CI, with the flip-flop repairs above) traced no unbidden precharge, but 8 of
+  its 21 periods were off the median (16 to 46 clocks against 46). Reading each edge of the
+  decision against v1 showed where: every short period held a pulse of the decision of 0.4 to 0.9
+  clocks that began 40 to 60 ns after a clock edge, between strobes, against the sign of v1
+  (v1 at -283 mV and the decision going high, for example), and the next strobe put it back. The
+  comparator's SR latch holds in that time, so nothing in the circuit can set it: it is the flip
+  of the flip-flops again, on latch nodes of about 20 fF. Fix: 50 fF MIM capacitors on q and qb.
+  The comp_decision bench still decides 5 mV in 2.06 ns at tt and 3.47 ns at ss_cold, and the
+  preset holds.
 - **The trapezoidal method, tried for CPU time.** On 11 us of the dcgain bench trap took 43% fewer
   Newton iterations than gear. Over whole runs it flipped latches: the response run at tt traced
   two precharges and thd at ss_cold five. phi2, at rest, rang from step to step (+-75 mV), the
