@@ -72,10 +72,16 @@ clone of commit fb7a16e (ludra_int1 extracted, the rest schematic) gave:
 | tt, sample 3 | 46 | 43.48 | 0 | 702, 568 | 2652 |
 | tt, sample 4 | no figure: unbidden precharges at 29.0 and 168.5 us | | | | |
 
-The ideal loop gives 46 clocks. Every period is not yet the same number of clocks at every corner
-and sample, and two runs are void because the pass-gate latches of the clock generator flipped
-(design notes). The flip-flops are now NAND latches, and the selftest bench has not been run
-with them.
+The ideal loop gives 46 clocks. With the flip-flop and comparator latch repairs (design notes),
+the selftest decks that signoff writes for commit b9a36a7 were run outside CI, one ngspice run
+each (ludra_int1 extracted, the rest schematic):
+
+| run | tt | ss_cold | ss_hot | ff_hot | sample 1 | sample 2 | sample 3 | sample 4 |
+|---|---|---|---|---|---|---|---|---|
+| period (clocks) | 44 | 46 | 45 | 44 to 45 | 46 | 2 to 44 | 44 | 44 to 46 |
+| periods off | 0 | 0 | 0 | 0 | 0 | 8 | 0 | 1 |
+
+Samples 2 and 4 are not yet at one period, so selftest_periods_mismatch stays pending.
 
 ## The drawn first integrator
 
@@ -226,7 +232,8 @@ Each whole-filter bench prints its simulated time and the CPU time of its run (c
 | selftest | 500 us | 439 us | 3120 | 2854 (CI run, eight runs at once) |
 
 Before: the first clock generator (426 transistors), SAR load on its own sources, no KLU, four to
-eight runs sharing the eight cores. Now: the hand-written clock generator (235 transistors), the
+eight runs sharing the eight cores. Now: the hand-written clock generator (400 transistors: 190
+in its gates and 42 in each of its five flip-flops), the
 SAR load on the filter's phases, KLU, ludra_int1 extracted.
 
 ## Files

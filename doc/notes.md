@@ -232,7 +232,7 @@ schematic simulations at tt unless a corner is named.
   released 7 to 12 us after en, later than the test raised at 5 us, so the test entry's own
   precharge never showed and the post failed the run. Fix: test rises at 18 us, and the run is
   439 us (the release, then 17.5 periods of 48 clocks).
-- **Latches still flip at trtol 7 (open).** In the run of `.ci/run` in a fresh clone of commit
+- **Latches still flip at trtol 7.** In the run of `.ci/run` in a fresh clone of commit
   fb7a16e, the dcgain run at tt traced an unbidden precharge at 28.76 us, the selftest run at
   ss_cold 37 of them and the selftest run of mismatch sample 4 two more. trtol 7 is therefore no
   fix. The storage itself had to change. Fix: each latch of the flip-flops is now a gated
@@ -241,7 +241,8 @@ schematic simulations at tt unless a corner is named.
   slave on phi2. With it the dcgain run at tt (gain_db 0.0036) and the wakeup run at ff_hot,
   which had both flipped, ran clean, and startup at tt gave 27.7 us. The startup run at ss_cold
   traced no flip but its output still wandered by about 3 mV at 80 us, so start_up at ss_cold
-  failed as not settled (open, cause not found). Only these four runs were made with it.
+  failed as not settled. Only these four runs were made with it; the two entries below found the
+  causes, and with both mended start_up at ss_cold gave 27.2 us in the CI run of commit 5fdbd58.
 - **The slave's output dropped at an opening edge.** In the run of `.ci/run` of commit 9e4cd08
   nine runs traced unbidden precharges (dcgain at ss_cold and sample 4, response at tt, thd at
   ss_cold and sample 5). The dcgain deck of sample 4, rerun here with the latch nodes saved,
