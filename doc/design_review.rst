@@ -121,18 +121,22 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
        precharge (start_up at ss_cold void).
      - serious
      - Master-slave flip-flops in ludra_clkgen built of NAND set-reset latches (no node held
-       through a pass gate), cleared while en or bok is low, and trtol 7, ngspice's default. The
-       earlier pass-gate latches flipped at trtol 7 to 10 (design notes, Simulation); the NAND
-       latches ran clean in the four runs made with them, which is not yet a proof.
-     - startup and selftest at every corner in CI (the posts fail a run whose precharge rises
-       unbidden), with KLU. The runs at reltol 3e-3 and trtol 20 were not made, because trtol 8
-       already flipped latches.
+       through a pass gate, the reset gate on the inverted data, 50 fF on each latch node),
+       cleared while en or bok is low, and trtol 7, ngspice's default. The earlier pass-gate
+       latches flipped at trtol 7 to 10 (design notes, Simulation).
+     - Every whole-filter run in CI (the posts fail a run whose precharge rises unbidden), with
+       KLU; start_up is met at every corner. Outside CI, startup and selftest at ss_cold with
+       reltol 3e-3 and trtol 20, with a trial flip-flop or a trial layout (design notes,
+       Simulation): no precharge rose unbidden, but the comparator's SR latch changed between
+       strobes in both selftest runs (open).
    * - R14
      - A stray comparator decision cut 2 of 20 test-mode periods short at ss_cold.
      - serious
-     - Not mended: the cause is not found. The hand-written clock generator changed the
-       strobe timing, and at tt the loop runs at 45 clocks with its decisions early at the rising
-       zero crossings (design notes).
+     - The flip-flops and the SR latch nodes that a long step could carry across got 50 fF each
+       (design notes); in the CI run of commit e80d852 every corner and every mismatch sample
+       gave periods_off 0. Not yet robust: in trial runs the decision changed at the
+       comparator's reset and moved a period by two clocks in mismatch sample 4 (design notes,
+       the SR latch changes at the comparator's reset); the cause is not found.
      - selftest prints periods_off; the project rows selftest_periods (every corner) and
        selftest_periods_mismatch (the four mismatch samples) hold it at 0.
    * - R15
@@ -140,7 +144,10 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
        (OTA inputs 0.58 V against 0.44 V at tt) or with no reference current at all.
      - serious
      - A bias-valid detector in ludra_bias (bok); the ready count starts when bok rises. The
-       error left is the operating common mode settling below vcmi, not an early release.
+       error left is the operating common mode settling below vcmi, not an early release: v1's
+       common mode sits up to 97 mV above vcm, through the coupling of the phase lines into
+       the drawn CMFB, and the second integrator's summing node follows by charge balance
+       (design notes). A layout trial cut it to 51 mV at tt and is not in (design notes).
      - The wakeup and wakeup_late benches (ibias 5 us after en) print vicm_err_mv; the project
        rows vicm_release and vicm_release_late (within 30 mV) are not met and stand on the
        pending list.

@@ -110,6 +110,18 @@ schematic simulations at tt unless a corner is named.
   unbidden precharges. Fix: the loop gate takes the same late phase as the input gate, inverted,
   so the loop closes as the input opens. With trtol 7 (Simulation, below) the startup bench at
   ss_cold then ran clean.
+- **The SR latch changes at the comparator's reset (open).** In the selftest run of mismatch
+  sample 4 with the layout trial above, the decision fell 10 ns after the falling clock edge, as
+  the strobe ended and the StrongARM reset, while v1 stood at +0.27 V, and the next strobe set it
+  again. It came at the same point of every period from 179 us on. The decision is read late in
+  phi1, but the reference switches close on the late phi1 about 6.2 ns after phi2 falls, while
+  the strobe's decision completes about 6.5 ns after (2.76 ns of strobe delay, 3.78 ns to
+  decide, at tt). So a decision that the reset has upset puts the wrong reference on Cin for a
+  fraction of a nanosecond, and a period gains or loses a clock. A first guess at the cause, the
+  pair drains reset too slowly against op and on, was tried with their reset devices three times
+  as wide: the comp_decision figures held (2.06 ns for 5 mV at tt), but in 125 us of the same
+  sample the decision then fell at nearly every reset while v1 was positive, so that guess is
+  wrong and the change was not kept. The cause is not found yet.
 
 ## Whole filter
 
@@ -185,6 +197,16 @@ schematic simulations at tt unless a corner is named.
   operation at release, in the wakeup bench and in wakeup_late, where ibias comes 5 us after en.
   At ff_hot that misses the 30 mV row (open): in operation the inputs settle about 30 mV below
   vcmi, most likely by the injection of the top-plate switches, so a later release does not help.
+- **Summing nodes that settle below vcmi (open).** The wakeup deck at tt, rerun for 25 us with
+  the common-mode nodes saved, shows where the 87 mV of vicm_release comes from. At the release
+  both summing nodes sit at vcmi (0.46 V). In operation int1's output common mode is 1.001 V at
+  the end of phi2, against vcm at 0.904 V, and 0.937 V at the end of phi1. The second integrator
+  samples v1 on Ca's bottom plates in phi2 and returns them to vcm in phi1, so its summing node
+  settles where Ca and the 190 fF on each top plate bring no net charge:
+  vcmi + 0.8 (vcm - v1cm) = 0.453 + 0.8 (0.902 - 1.001) = 0.374 V, as read from the run. The
+  first integrator's node settles lower too, through Cq, which samples v1 in phi1. Injection of
+  the top-plate switches, first suspected, is a few millivolts. The cause of v1's common mode is
+  in the drawn CMFB (Layout of the first integrator, phase lines coupled into the CMFB).
 - **SAR load on edges of its own.** The benches drove the SAR's sampling switches from three
   pulse sources with corners at 10, 245, 260 and 489 ns into each clock, four edges that the
   filter does not have. On 20 us of the dcgain bench at tt they cost 6,189 time points against
@@ -208,6 +230,22 @@ schematic simulations at tt unless a corner is named.
   net, so the extracted wiring is 4.5 pF in all (gp 349 fF, v1p 469 fF, cmc 189 fF against the
   25, 40 and 5 fF once estimated). Gain at 50 kHz moved from -3.003 to -2.902 dB at tt with
   ludra_int1 extracted (open: a second row of devices would shorten the channel).
+- **Phase lines coupled into the CMFB (open).** The common-mode loop of OTA1 holds v1's common
+  mode 97 mV above vcm at the end of phi2 and 35 mV above it at the end of phi1 (Whole filter,
+  summing nodes). Each net's met2 riser runs from its device up to its track, and the tracks of
+  cmc and of the CMFB's refresh plates (rcp, rcn, rop, ron) lie near the top of the channel, so
+  their risers run beside the phi1 and phi2 gate risers of the CMFB switches for about 45 um.
+  Extraction gives 9 fF from cmc to phi1 against 200 fF of sense capacitors, and 4.6 to 5.1 fF
+  from each refresh plate to the phases. While cmc floats in phi2, the 1.8 V fall of phi1 moves
+  it, and the loop restores cmc by moving the output common mode by the coupled charge over the
+  sense capacitance. Tried: the tracks of cmc, vcmb and the refresh plates at the bottom of the
+  channel, beside vcmi. DRC and LVS passed, cmc to phi1 fell to 2.4 fF and each refresh plate
+  to about 1.4 fF a phase, v1's common mode came to 50 and 23 mV above vcm at the ends of phi2
+  and phi1, and vicm_err at tt fell from 87 to 51 mV. dc_gain (0.0034 dB), gain_50k (-2.868 dB)
+  and thd (-89.7 dBc) at tt and pm_ota1 at every corner held. But the selftest runs over the
+  four corners and four samples gave periods_off 1 in sample 4 (one period of 47 clocks), and
+  selftest_periods_mismatch is a met row, so the layout was not changed. What moves the count
+  there is the comparator entry below.
 
 ## Simulation
 
@@ -272,6 +310,24 @@ schematic simulations at tt unless a corner is named.
   of the flip-flops again, on latch nodes of about 20 fF. Fix: 50 fF MIM capacitors on q and qb.
   The comp_decision bench still decides 5 mV in 2.06 ns at tt and 3.47 ns at ss_cold, and the
   preset holds.
+- **Leaner flip-flops, tried for CPU time.** The NAND-latch flip-flops hold 42 transistors each,
+  210 of the clock generator's 400. A flip-flop of 22 was tried: each latch a transmission gate
+  into a static gate (a NAND with the clear in the master, a NOR in the slave), closed by a
+  clocked inverter that is off while the transmission gate is on, with 50 fF on each held node.
+  In the clkgen_phases bench at tt it gave the same gap (6.16 ns), early lead (1.26 ns) and
+  ready time (2.01 us). Run side by side at tt, the dcgain bench took 253.9 CPU-seconds against
+  277.5 with the NAND latches, 8.5% less, with the same gain (0.0036 dB). startup at ss_cold gave
+  27.24 us and selftest at tt and ss_cold 45 and 46 clocks in every period, but mismatch samples
+  1 and 4 gave periods_off 1 and 4 (44 to 46 clocks) where the CI run of the NAND latches gave 0
+  in every sample. A rerun of sample 4 with more nodes saved took other time steps and gave
+  other decision instants from the first period on, so near a zero crossing the count of clocks
+  follows numerical detail as well as the circuit, and whether the flip-flop moved it is not
+  known. With so small a saving and that risk to a met row, the NAND latches stay.
+- **Device bypass, tried for CPU time.** ngspice's bypass option (a device whose terminal voltages
+  moved less than the tolerances keeps its last currents) cut the dcgain bench at tt, with the
+  leaner flip-flops above, from 268 to 177 CPU-seconds, with the gain moving from 0.0036 to
+  0.0119 dB. The startup bench at ss_cold, though, gave a ready time of 32.74 us against 27.24 us
+  without it, so it changes what the slow bias start-up does, and it was not taken.
 - **The trapezoidal method, tried for CPU time.** On 11 us of the dcgain bench trap took 43% fewer
   Newton iterations than gear. Over whole runs it flipped latches: the response run at tt traced
   two precharges and thd at ss_cold five. phi2, at rest, rang from step to step (+-75 mV), the
@@ -279,3 +335,12 @@ schematic simulations at tt unless a corner is named.
   that step half way. gear stays. Two other options gave nothing: an iteration limit of 40 (itl4)
   left every count unchanged, since the rejected steps are rejected on truncation error, and a
   50 ns step limit saved 3% of the iterations.
+- **Looser tolerances at ss_cold (open).** startup and selftest at ss_cold were run with reltol
+  3e-3 and trtol 20 (KLU, as in every run), twice: with the leaner flip-flops above and the
+  committed layout, and with the NAND flip-flops and the layout trial of the CMFB tracks. The
+  committed design itself was not run at these tolerances. In all four runs no precharge rose
+  unbidden, so the clock generator's flip-flops held; startup gave 27.24 and 32.74 us. Both
+  selftest runs, though, had decisions that changed between strobes, mostly going high, some 50 or
+  70 to 80 ns after a clock edge where the steps are long (periods_off 4 and 2, one period of 5
+  clocks). So the comparator's SR latch can still be carried across by a long step at these
+  tolerances, even with 50 fF on q and qb.
