@@ -59,29 +59,23 @@ The selftest bench raises test at 18 us, after the release at every corner, and 
 prints the period in clocks, fosc_khz, the amplitudes of v1 and v2, and periods_off, the number
 of periods more than one clock from the median, held at 0 by the project's rows selftest_periods
 (every corner) and selftest_periods_mismatch (four samples). The run of `.ci/run` in a fresh
-clone of commit fb7a16e (ludra_int1 extracted, the rest schematic) gave:
+clone of commit 3b3955e (ludra_int1 extracted, the rest schematic, eight runs sharing the eight
+cores) gave:
 
 | run | period (clocks) | fosc (kHz) | periods off | v1, v2 peak (mV) | CPU s |
 |---|---|---|---|---|---|
-| tt | 44 | 45.45 | 0 | 703, 569 | 2854 |
-| ss_cold | no figure: 37 unbidden precharges | | | | |
-| ss_hot | 46 | 43.48 | 0 | 697, 565 | 2543 |
-| ff_hot | 44 | 45.45 | 0 | 707, 571 | 2919 |
-| tt, sample 1 | 44 to 47 | 43.98 | 8 | 704, 569 | 2714 |
-| tt, sample 2 | 44 to 46 | 44.51 | 0 | 704, 569 | 2796 |
-| tt, sample 3 | 46 | 43.48 | 0 | 702, 568 | 2652 |
-| tt, sample 4 | no figure: unbidden precharges at 29.0 and 168.5 us | | | | |
+| tt | 44 | 45.45 | 0 | 703, 569 | 2253 |
+| ss_cold | 46 | 43.48 | 0 | 700, 567 | 2463 |
+| ss_hot | 45 to 46 | 43.96 | 0 | 697, 566 | 2233 |
+| ff_hot | 44 to 45 | 44.94 | 0 | 707, 571 | 2366 |
+| tt, sample 1 | 45 to 46 | 44.38 | 0 | 704, 569 | 2269 |
+| tt, sample 2 | 46 | 43.48 | 0 | 703, 568 | 2291 |
+| tt, sample 3 | 46 | 43.48 | 0 | 703, 568 | 2146 |
+| tt, sample 4 | 44 | 45.45 | 0 | 703, 569 | 2282 |
 
-The ideal loop gives 46 clocks. With the flip-flop and comparator latch repairs (design notes),
-the selftest decks that signoff writes for commit b9a36a7 were run outside CI, one ngspice run
-each (ludra_int1 extracted, the rest schematic):
-
-| run | tt | ss_cold | ss_hot | ff_hot | sample 1 | sample 2 | sample 3 | sample 4 |
-|---|---|---|---|---|---|---|---|---|
-| period (clocks) | 44 | 46 | 45 | 44 to 45 | 46 | 2 to 44 | 44 | 44 to 46 |
-| periods off | 0 | 0 | 0 | 0 | 0 | 8 | 0 | 1 |
-
-Samples 2 and 4 are not yet at one period, so selftest_periods_mismatch stays pending.
+The ideal loop gives 46 clocks. The count is not yet robust: with a leaner flip-flop, and with a
+layout trial, samples 1 and 4 gave periods two clocks off the median, and in those runs the
+comparator's reset upset the decision shortly before the references switch (design notes).
 
 ## The drawn first integrator
 
@@ -131,12 +125,14 @@ go off about 300 ns after bok is set, so the detector adds about 0.3 uA in opera
 
 The wakeup_late bench steps ibias in 5 us after en. Both wake-up benches print the OTA input
 common mode at release against its settled level (vicm_err_mv), held by the project's rows
-vicm_release and vicm_release_late within 30 mV. These rows are not met. The release itself now
-waits for the references, but in operation the OTA inputs settle well below vcmi with the
-hand-written clock generator (at ff_hot 0.34 to 0.44 V against 0.467 V at release, 125 mV in
-`signoff sim signoff/ludra.toml wakeup --corner ff_hot`, schematic of the rest, ludra_int1
-extracted), most likely by the charge that the top-plate switches inject on its sharper edges.
-With the first clock generator the same error was 21 mV at tt and 32 mV at ff_hot.
+vicm_release and vicm_release_late within 30 mV. These rows are not met (87 mV at tt). The
+release itself waits for the references; what is left is the operating point. In the drawn first
+integrator the phase lines couple into the CMFB's floating node cmc (9 fF from phi1, against
+200 fF of sense capacitors), so v1's common mode sits 97 mV above vcm at the end of phi2 and
+35 mV above it at the end of phi1 (wakeup deck at tt, 25 us, common-mode nodes saved). The
+second integrator samples v1 in phi2, and by charge balance its summing node settles at
+vcmi + 0.8 (vcm - v1cm), 80 mV below vcmi. Moving the CMFB's tracks to the bottom of the routing
+channel cut the error to 51 mV at tt, but is not in yet (design notes).
 
 ## Crossings
 
@@ -193,8 +189,8 @@ plants the faults, and ends with one line; `signoff run signoff/ludra_int1.toml`
 for the drawn first integrator with DRC and LVS. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed stands on the pending list, signoff/pending, which CI
 prints with its reasons. The pending list holds the rows of the Python model and of the judge,
-the drawn integrator's row int1_pm_ota1 (above), and vicm_release and vicm_release_late
-(Power-up).
+the drawn integrator's row int1_pm_ota1 (above), vicm_release and vicm_release_late
+(Power-up), and the planted cascode fault, which no longer brings pm_ota2 below its limit.
 
 The specification's limits are in signoff/ludra.limits.toml and signoff/ludra_int1.limits.toml,
 equal copies of the locked files. signoff/ludra.toml lists the cells (ludra_int1 with its layout),
@@ -226,15 +222,19 @@ Each whole-filter bench prints its simulated time and the CPU time of its run (c
 
 | bench | simulated, before | simulated, now | CPU s at tt, before | CPU s at tt, now |
 |---|---|---|---|---|
-| dcgain | 100 us | 85 us | 377 to 420 | 212 (trtol 10) |
-| startup | 80 us | 80 us | 317 | 220 (trtol 10) |
-| wakeup | 80 us | 80 us | 281 | |
-| selftest | 500 us | 439 us | 3120 | 2854 (CI run, eight runs at once) |
+| dcgain | 100 us | 85 us | 377 to 420 | 272 |
+| response | | 100 us | | 339 |
+| thd | | 145 us | | 514 |
+| wakeup | 80 us | 80 us | 281 | 302 |
+| startup | 80 us | 80 us | 317 | 256 |
+| selftest | 500 us | 439 us | 3120 | 2253 |
 
 Before: the first clock generator (426 transistors), SAR load on its own sources, no KLU, four to
-eight runs sharing the eight cores. Now: the hand-written clock generator (400 transistors: 190
-in its gates and 42 in each of its five flip-flops), the
-SAR load on the filter's phases, KLU, ludra_int1 extracted.
+eight runs sharing the eight cores. Now: the run of `.ci/run` of commit 3b3955e, eight runs
+sharing the eight cores, with the hand-written clock generator (400 transistors: 190 in its
+gates and 42 in each of its five flip-flops), the SAR load on the filter's phases, KLU and
+ludra_int1 extracted. That run took 4,382 s (73 minutes) in all, over the 45 minutes that CI is to take:
+the eight selftest runs alone are about 18,400 CPU-seconds.
 
 ## Files
 
