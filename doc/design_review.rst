@@ -134,9 +134,10 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
      - serious
      - The flip-flops and the SR latch nodes that a long step could carry across got 50 fF each
        (design notes); in the CI run of commit e80d852 every corner and every mismatch sample
-       gave periods_off 0. Not yet robust: in trial runs the decision changed at the
-       comparator's reset and moved a period by two clocks in mismatch sample 4 (design notes,
-       the SR latch changes at the comparator's reset); the cause is not found.
+       gave periods_off 0. Not yet robust: in trial runs the StrongARM latch went to its other
+       state within one time step at the end of the strobe, outside the bench's time-step
+       guard, and moved a period by two clocks in mismatch sample 4 (design notes, the
+       StrongARM latch flips at the end of its strobe); not mended yet.
      - selftest prints periods_off; the project rows selftest_periods (every corner) and
        selftest_periods_mismatch (the four mismatch samples) hold it at 0.
    * - R15

@@ -74,8 +74,9 @@ cores) gave:
 | tt, sample 4 | 44 | 45.45 | 0 | 703, 569 | 2282 |
 
 The ideal loop gives 46 clocks. The count is not yet robust: with a leaner flip-flop, and with a
-layout trial, samples 1 and 4 gave periods two clocks off the median, and in those runs the
-comparator's reset upset the decision shortly before the references switch (design notes).
+layout trial, samples 1 and 4 gave periods two clocks off the median. In a rerun of one of them
+the comparator's regenerated latch went to the other state within one time step at the end of
+its strobe, shortly before the references switch (design notes).
 
 ## The drawn first integrator
 

@@ -110,18 +110,22 @@ schematic simulations at tt unless a corner is named.
   unbidden precharges. Fix: the loop gate takes the same late phase as the input gate, inverted,
   so the loop closes as the input opens. With trtol 7 (Simulation, below) the startup bench at
   ss_cold then ran clean.
-- **The SR latch changes at the comparator's reset (open).** In the selftest run of mismatch
-  sample 4 with the layout trial above, the decision fell 10 ns after the falling clock edge, as
-  the strobe ended and the StrongARM reset, while v1 stood at +0.27 V, and the next strobe set it
-  again. It came at the same point of every period from 179 us on. The decision is read late in
-  phi1, but the reference switches close on the late phi1 about 6.2 ns after phi2 falls, while
-  the strobe's decision completes about 6.5 ns after (2.76 ns of strobe delay, 3.78 ns to
-  decide, at tt). So a decision that the reset has upset puts the wrong reference on Cin for a
-  fraction of a nanosecond, and a period gains or loses a clock. A first guess at the cause, the
-  pair drains reset too slowly against op and on, was tried with their reset devices three times
-  as wide: the comp_decision figures held (2.06 ns for 5 mV at tt), but in 125 us of the same
-  sample the decision then fell at nearly every reset while v1 was positive, so that guess is
-  wrong and the change was not kept. The cause is not found yet.
+- **The StrongARM latch flips at the end of its strobe (open).** In the selftest run of mismatch
+  sample 4 with the layout trial (Layout of the first integrator), the decision fell 10 ns after
+  the falling clock edge while v1 stood at +0.2 to +0.27 V, and the next strobe set it again, at
+  the same point of every period from 179 us on. A rerun of that deck to 182 us with the
+  comparator's nodes saved caught it at 178.5 us: with cclk still high, op at 1.800 V, on, xp, xn
+  and tail at 0 V, the next time step, 0.46 ns long and 0.7 ns before cclk fell, ended with op at
+  0.16 V and on at 1.51 V. No current in the circuit can turn a latch that is rail to rail within
+  half a nanosecond, so ngspice's step, taken just as the early phi2 edge began, converged on
+  the latch's other stable state. The time-step guard of the selftest bench covers the start of
+  the strobe (4 to 16 ns after the rising clock edge) and not its end. A wider reset of the pair
+  drains, tried first on a wrong guess at the cause, made the flips more frequent (the
+  comp_decision figures held, 2.06 ns for 5 mV at tt) and was not kept. Such a flip matters
+  because the reference switches close on the late phi1 about 6.2 ns after phi2 falls, while the
+  strobe's decision completes about 6.5 ns after it (2.76 ns of strobe delay and 3.78 ns to
+  decide at tt), so the wrong decision sits on Cin for a fraction of a nanosecond and a period
+  can gain or lose a clock. The fix is to be made in the latch's storage or in the guard.
 
 ## Whole filter
 
@@ -245,7 +249,7 @@ schematic simulations at tt unless a corner is named.
   and thd (-89.7 dBc) at tt and pm_ota1 at every corner held. But the selftest runs over the
   four corners and four samples gave periods_off 1 in sample 4 (one period of 47 clocks), and
   selftest_periods_mismatch is a met row, so the layout was not changed. What moves the count
-  there is the comparator entry below.
+  there is the flip of the comparator's latch (Comparator and clock generator).
 
 ## Simulation
 
