@@ -127,13 +127,13 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
      - Every whole-filter run in CI (the posts fail a run whose precharge rises unbidden), with
        KLU; start_up is met at every corner. Outside CI, startup and selftest at ss_cold with
        reltol 3e-3 and trtol 20, with a trial flip-flop or a trial layout (design notes,
-       Simulation): no precharge rose unbidden, but the comparator's SR latch changed between
+       Simulation): no precharge rose unbidden, but the comparator's decision changed between
        strobes in both selftest runs (open).
    * - R14
      - A stray comparator decision cut 2 of 20 test-mode periods short at ss_cold.
      - serious
      - The flip-flops and the SR latch nodes that a long step could carry across got 50 fF each
-       (design notes); in the CI run of commit e80d852 every corner and every mismatch sample
+       (design notes); in the CI run of commit 3b3955e every corner and every mismatch sample
        gave periods_off 0. Not yet robust: in trial runs the StrongARM latch went to its other
        state within one time step at the end of the strobe, outside the bench's time-step
        guard, and moved a period by two clocks in mismatch sample 4 (design notes, the

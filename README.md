@@ -130,10 +130,13 @@ vicm_release and vicm_release_late within 30 mV. These rows are not met (87 mV a
 release itself waits for the references; what is left is the operating point. In the drawn first
 integrator the phase lines couple into the CMFB's floating node cmc (9 fF from phi1, against
 200 fF of sense capacitors), so v1's common mode sits 97 mV above vcm at the end of phi2 and
-35 mV above it at the end of phi1 (wakeup deck at tt, 25 us, common-mode nodes saved). The
-second integrator samples v1 in phi2, and by charge balance its summing node settles at
-vcmi + 0.8 (vcm - v1cm), 80 mV below vcmi. Moving the CMFB's tracks to the bottom of the routing
-channel cut the error to 51 mV at tt, but is not in yet (design notes).
+35 mV above it at the end of phi1 (the wakeup deck at tt that signoff writes, rerun for 25 us
+with the common-mode nodes saved, ludra_int1 extracted and the rest schematic). The second
+integrator samples v1 in phi2, and by charge balance its summing node settles at
+vcmi + 0.8 (vcm - v1cm), 80 mV below vcmi. The 87 mV is the CI run of commit 3b3955e. Moving the
+CMFB's tracks to the bottom of the routing channel cut the error to 51 mV at tt (`signoff sim
+signoff/ludra.toml wakeup --corner tt` with that layout, extracted), but is not in yet (design
+notes).
 
 ## Crossings
 
@@ -234,8 +237,8 @@ Before: the first clock generator (426 transistors), SAR load on its own sources
 eight runs sharing the eight cores. Now: the run of `.ci/run` of commit 3b3955e, eight runs
 sharing the eight cores, with the hand-written clock generator (400 transistors: 190 in its
 gates and 42 in each of its five flip-flops), the SAR load on the filter's phases, KLU and
-ludra_int1 extracted. That run took 4,382 s (73 minutes) in all, over the 45 minutes that CI is to take:
-the eight selftest runs alone are about 18,400 CPU-seconds.
+ludra_int1 extracted. That run took 4,382 s (73 minutes) in all, over the 45 minutes that CI is
+to take: the eight selftest runs alone are about 18,400 CPU-seconds.
 
 ## Files
 

@@ -235,8 +235,7 @@ schematic simulations at tt unless a corner is named.
   25, 40 and 5 fF once estimated). Gain at 50 kHz moved from -3.003 to -2.902 dB at tt with
   ludra_int1 extracted (open: a second row of devices would shorten the channel).
 - **Phase lines coupled into the CMFB (open).** The common-mode loop of OTA1 holds v1's common
-  mode 97 mV above vcm at the end of phi2 and 35 mV above it at the end of phi1 (Whole filter,
-  summing nodes). Each net's met2 riser runs from its device up to its track, and the tracks of
+  mode above vcm (Whole filter, summing nodes). Each net's met2 riser runs from its device up to its track, and the tracks of
   cmc and of the CMFB's refresh plates (rcp, rcn, rop, ron) lie near the top of the channel, so
   their risers run beside the phi1 and phi2 gate risers of the CMFB switches for about 45 um.
   Extraction gives 9 fF from cmc to phi1 against 200 fF of sense capacitors, and 4.6 to 5.1 fF
@@ -325,8 +324,9 @@ schematic simulations at tt unless a corner is named.
   1 and 4 gave periods_off 1 and 4 (44 to 46 clocks) where the CI run of the NAND latches gave 0
   in every sample. A rerun of sample 4 with more nodes saved took other time steps and gave
   other decision instants from the first period on, so near a zero crossing the count of clocks
-  follows numerical detail as well as the circuit, and whether the flip-flop moved it is not
-  known. With so small a saving and that risk to a met row, the NAND latches stay.
+  follows numerical detail as well as the circuit (the traced flip of the comparator's latch
+  under Comparator and clock generator is one such detail), and whether the flip-flop moved it
+  is not known. With so small a saving and that risk to a met row, the NAND latches stay.
 - **Device bypass, tried for CPU time.** ngspice's bypass option (a device whose terminal voltages
   moved less than the tolerances keeps its last currents) cut the dcgain bench at tt, with the
   leaner flip-flops above, from 268 to 177 CPU-seconds, with the gain moving from 0.0036 to
@@ -346,5 +346,6 @@ schematic simulations at tt unless a corner is named.
   unbidden, so the clock generator's flip-flops held; startup gave 27.24 and 32.74 us. Both
   selftest runs, though, had decisions that changed between strobes, mostly going high, some 50 or
   70 to 80 ns after a clock edge where the steps are long (periods_off 4 and 2, one period of 5
-  clocks). So the comparator's SR latch can still be carried across by a long step at these
-  tolerances, even with 50 fF on q and qb.
+  clocks). Only the decision was saved in those runs, so which of the comparator's latches was
+  carried across (the StrongARM, as in the traced flip under Comparator and clock generator, or
+  the SR latch) is not known.
