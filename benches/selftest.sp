@@ -7,13 +7,8 @@ vtest test_s 0 pwl(0 0 18u 0 18.002u {vdd})
 vinp inp_s 0 {vdd/2}
 vinn inn_s 0 {vdd/2}
 
-* Time-step guard, connected to nothing of the filter: its corners are breakpoints every 1 ns
-* from 4 to 16 ns after each rising clock edge, where the comparator strobes (5 to 10 ns after the
-* edge over the corners) and decides. Without them ngspice crossed the strobe in one 1.3 ns step,
-* and the gear method held the StrongARM latch at its balance point, or the trapezoidal method rang
-* it over, so decisions did not follow v1 (design notes).
-vguard guard 0 pwl(0 0 254n 0 255n 1 256n 0 257n 1 258n 0 259n 1 260n 0 261n 1 262n 0 263n 1 264n 0 265n 1 266n 0 500n 0) r=0
-rguard guard 0 1k
+* No time-step guard: the comparator's latch nodes carry enough charge that ngspice's truncation
+* error follows the regeneration (ludra_comp).
 
 .control
 set num_threads=1

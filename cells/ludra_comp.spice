@@ -43,6 +43,17 @@ xbp1 sb1 onb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 
 xbp2 sb2 q sb1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series stack
 xbp3 qb testb sb2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series stack
 
+* Charge on the latch nodes. About 100 fF on op and on, against 10 fF of gates alone, slows the
+* regeneration to a time constant that a time step can follow, and its swing of 180 fC stands
+* well above ngspice's charge tolerance (chgtol, 10 fC), so the truncation error sees it. With
+* the bare nodes a step of 0.3 to 1 ns across the regeneration could end on either side of the
+* latch: with 70 mV of input the latch went the wrong way in a selftest run, and with steps of
+* up to 1 ns the comp_decision deck gave wrong decisions (Design notes, Comparator and clock
+* generator). The decision of 5 mV takes 3.6 ns at tt and 6.8 ns at ss_cold, well inside phi1,
+* and the references that it steers settle by the end of phi1 whatever they saw first.
+xcop op vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 98 fF
+xcon on vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 98 fF, matched to xcop
+
 * hold charge on the SR latch
 * 50 fF on q and on qb. With about 20 fF of gates alone, one long time step of a held phase could
 * carry the latch across, and the decision changed between strobes (Design notes, Whole filter).
