@@ -1,70 +1,48 @@
 * Ludra clock generator: two-phase clocks, early phases, ready count, test entry and strobe
 
-* Static master-slave flip-flop on the two phases, cleared while rstb is low. Each latch is four
-* NAND gates, a gated set-reset latch, so every node is driven by a static gate and none is held
-* through a pass gate; the phases never overlap, so the master and slave are never open together.
-* The reset side of each latch takes the inverted data (db, and mb for the slave), not the set
-* gate's output. Taken from the set gate, it raced the set gate on every opening edge while the
-* latch already held a one, and the slave's output dropped for 3 ns (Design notes, Whole filter).
+* Static master-slave flip-flop on the two phases, cleared while rstb is low. Each latch is a
+* transmission gate into a gate, closed by a clocked inverter that is off while the gate is open,
+* so no driver ever fights another. The phases never overlap, so master and slave are never open
+* together.
 .subckt ludra_clkgen_flop d q qb p1 p1b p2 p2b rst rstb vdd vss
 
-* data inverted ahead of the clock
-xdbn db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
-xdbp db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; twice the NMOS
-
 * master, open in phi1
-xmsn1 ms_s d msx0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; three in series, 3x
-xmsn2 msx0 p1 msx1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
-xmsn3 msx1 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
-xmsp1 ms_s d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xmsp2 ms_s p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xmsp3 ms_s rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xmrn1 mr_r db mrx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
-xmrn2 mrx0 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series stack
-xmrp1 mr_r db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xmrp2 mr_r p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xmqn1 m ms_s mqx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
-xmqn2 mqx0 mb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series stack
-xmqp1 m ms_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xmqp2 m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xmbn1 mb mr_r mbx0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; three in series, 3x
-xmbn2 mbx0 m mbx1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
-xmbn3 mbx1 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
-xmbp1 mb mr_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xmbp2 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xmbp3 mb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmtn d p1 mi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+xmtp d p1b mi vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; twice the NMOS
+xmgn1 mb mi mgx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
+xmgn2 mgx rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair
+xmgp1 mb mi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmgp2 mb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; clear sets mb
+xmfn1 mi p1b mfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds mi while the gate is shut
+xmfn2 mfn mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+xmfp1 mi p1 mfp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; holds mi while the gate is shut
+xmfp2 mfp mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 
-* slave, open in phi2, drives up to eight gates
-xssn1 ss_s m ssx0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; three in series, 3x
-xssn2 ssx0 p2 ssx1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
-xssn3 ssx1 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
-xssp1 ss_s m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xssp2 ss_s p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xssp3 ss_s rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xsrn1 sr_r mb srx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
-xsrn2 srx0 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series stack
-xsrp1 sr_r mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xsrp2 sr_r p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xsqn1 q ss_s sqx0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; two in series, 2x
-xsqn2 sqx0 qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series stack
-xsqp1 q ss_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xsqp2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xsbn1 qb sr_r sbx0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; three in series, 3x
-xsbn2 sbx0 q sbx1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
-xsbn3 sbx1 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
-xsbp1 qb sr_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xsbp2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
-xsbp3 qb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+* slave, open in phi2
+xstn mb p2 si vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+xstp mb p2b si vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; twice the NMOS
+xsgn1 q si vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+xsgn2 q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clear pulls q low
+xsgp1 sgx si vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; two in series, 2x
+xsgp2 q rst sgx vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; series pair
+xsfn1 si p2b sfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds si while the gate is shut
+xsfn2 sfn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+xsfp1 si p2 sfp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; holds si while the gate is shut
+xsfp2 sfp q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 
-* hold charge on the latch nodes
-* About 50 fF on each node, against the 10 fF of gates alone, so no solution of one long time step
-* can carry a held node across. With the bare nodes every master of the clock generator went to
-* the other state at once within one 0.76 ns step in the non-overlap gap (Design notes, Whole
-* filter).
-xcm m vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
+* qb buffered, so no load sits on a held node
+xqbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+xqbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; twice the NMOS
+
+* ngspice's charge tolerance (chgtol, 10 fC) is about what a bare node of 5 fF swings, so the
+* truncation error of one long step could carry a held node across unseen. With bare nodes every
+* master of the clock generator went to the other state at once within one 0.76 ns step in the
+* non-overlap gap (Design notes, Whole filter). About 50 fF on each held node keeps its swing ten
+* times above the tolerance.
+xcmi mi vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
 xcmb mb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
+xcsi si vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
 xcq q vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
-xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
 .ends ludra_clkgen_flop
 
 .subckt ludra_clkgen clk en bok test dec decb phi1 phi1b phi2 phi2b s1t t1t s1b s1bb r1b r1bb
