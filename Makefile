@@ -28,11 +28,12 @@ test: deps
 
 typical: $(WHOLE)
 
+# each bench in its own folder, as signoff sim empties its folder first
 $(WHOLE): deps layout
-	signoff sim $(CONFIG) $@ --corner $(C) --samples 0
+	signoff sim $(CONFIG) $@ --corner $(C) --samples 0 --out build/typical/$@
 
 $(BLOCKS): deps
-	signoff sim $(CONFIG) $@ --corner $(C) --samples 0
+	signoff sim $(CONFIG) $@ --corner $(C) --samples 0 --out build/blocks/$@
 
 blocks: $(BLOCKS)
 

@@ -69,12 +69,15 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
    * - R8
      - One extra clock of comparator delay locks the loop into a 1 MHz chatter.
      - minor
-     - The decision steers the next phi1; the decision time must fit inside the non-overlap gap
-       at ss_cold. The strobe falls at the end of phi2 only once the enable sen has seen a whole
-       phi2 of the test (design notes).
-     - Block benches comp_decision (2.1 ns at ss_cold) and clkgen_phases (gap 18.8 ns at
-       ss_cold), run by make, not by CI, as no row uses them. The selftest bench at ss_cold runs
-       in CI.
+     - The decision steers the next phi1 and must come inside it: the reference switches close
+       on the late phi1, and what settles on Cin by the end of phi1 follows the decision whatever
+       the switches saw first. The strobe falls at the end of phi2 only once the enable sen has
+       seen a whole phi2 of the test (design notes).
+     - Block benches comp_decision (0.5 mV decided in 12.4 ns at ss_cold with the latch
+       capacitors, against about 240 ns of phi1) and clkgen_phases (gap 18.8 ns at ss_cold with
+       the first clock generator), run by make, not by CI, as no row uses them. The selftest
+       bench runs in CI; with the latch capacitors every period at the four corners was 46 clocks,
+       the ideal loop's count, in `signoff sim signoff/ludra.toml selftest` of commit bb8dc3c.
    * - R9
      - The judge could wrap its count and never end without oscillation.
      - minor
@@ -114,16 +117,20 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
      - A hand-written clock generator (ludra_clkgen) with gate delays instead of RC ramps; bench
        lengths set by settling (dcgain 85 us, response 100 us, thd 145 us, selftest 439 us);
        the SAR load clocked by the filter's phases; ngspice's KLU solver, taken back once the
-       flip-flops were static (R13); the time-step guard only in the selftest bench.
+       flip-flops were static (R13); no time-step guard, since the comparator's latch got the
+       charge that lets a step follow its regeneration (R14). The whole CI is not yet within
+       45 minutes (README, Run times).
      - Each bench prints cpu_s; the README's run-time table and the CI log's wall time.
    * - R13
      - Flip-flops that a long time step, a looser tolerance or KLU could flip raised an unbidden
        precharge (start_up at ss_cold void).
      - serious
-     - Master-slave flip-flops in ludra_clkgen built of NAND set-reset latches (no node held
-       through a pass gate, the reset gate on the inverted data, 50 fF on each latch node),
-       cleared while en or bok is low, and trtol 7, ngspice's default. The earlier pass-gate
-       latches flipped at trtol 7 to 10 (design notes, Simulation).
+     - Master-slave flip-flops in ludra_clkgen, each latch a transmission gate into a static
+       gate, closed by a clocked inverter that is off while the gate is open, so no driver fights
+       another, with 50 fF on each held node; cleared while en or bok is low; trtol 7, ngspice's
+       default. The earlier pass-gate latches flipped at trtol 7 to 10, and the NAND set-reset
+       latches that came between them held 42 transistors a flip-flop (design notes,
+       Simulation).
      - Every whole-filter run in CI (the posts fail a run whose precharge rises unbidden), with
        KLU; start_up is met at every corner. Outside CI, startup and selftest at ss_cold with
        reltol 3e-3 and trtol 20, with a trial flip-flop or a trial layout (design notes,
@@ -133,11 +140,13 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
      - A stray comparator decision cut 2 of 20 test-mode periods short at ss_cold.
      - serious
      - The flip-flops and the SR latch nodes that a long step could carry across got 50 fF each
-       (design notes); in the CI run of commit 3b3955e every corner and every mismatch sample
-       gave periods_off 0. Not yet robust: in trial runs the StrongARM latch went to its other
-       state within one time step at the end of the strobe, outside the bench's time-step
-       guard, and moved a period by two clocks in mismatch sample 4 (design notes, the
-       StrongARM latch flips at the end of its strobe); not mended yet.
+       (design notes). The StrongARM latch decided within time steps a hundred times its
+       regeneration, with a charge swing inside ngspice's charge tolerance, so the step could end
+       on either side (design notes, the StrongARM latch decided within steps far longer than its
+       regeneration). Fix: 98 fF on op and on; the comp_decision deck then decides right with
+       steps capped from 20 ps to 3 ns, and the selftest bench needs no time-step guard. In
+       `signoff sim signoff/ludra.toml selftest` of commit bb8dc3c every period was 46 clocks
+       at the four corners and 45 to 46 over the four samples, periods_off 0 in all eight.
      - selftest prints periods_off; the project rows selftest_periods (every corner) and
        selftest_periods_mismatch (the four mismatch samples) hold it at 0.
    * - R15

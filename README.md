@@ -179,8 +179,9 @@ not run again with the hand-written clock generator, so those two rows describe 
 | comp_decision (comp_decision.tdec05_ns), earlier cell | | 2.12 | 1.31 | 2.12 | 1.31 |
 | clk_early (clkgen_phases.early_ns), earlier cell | | 6.34 | 3.21 | 5.10 | 3.98 |
 
-Every block worked at every crossing and met every bounded row. ota_ac, tg_ron, swn_ron and
-comp_decision hold no kit resistor or capacitor, so the passives do not move them. The one figure
+Every block worked at every crossing and met every bounded row. ota_ac, tg_ron and swn_ron hold
+no kit resistor or capacitor, nor did the earlier comparator, so the passives do not move them;
+the comparator now holds two MIM capacitors on its latch nodes, and its row was not rerun. The one figure
 that the passives move far is vcmi, from 0.387 V (ss, low resistors) to 0.492 V (ff, high
 resistors), because vcmi is vdd/8 plus a current into a poly resistor. The whole-filter benches
 were not run at the crossings.
@@ -194,15 +195,19 @@ for the drawn first integrator with DRC and LVS. Only **SIGNOFF PASS** is signed
 OPEN means that everything that failed stands on the pending list, signoff/pending, which CI
 prints with its reasons. The pending list holds the rows of the Python model and of the judge,
 the drawn integrator's row int1_pm_ota1 (above), vicm_release and vicm_release_late
-(Power-up), and the planted cascode fault, which no longer brings pm_ota2 below its limit.
+(Power-up), and the first planted cascode fault, which no longer brings pm_ota2 below its limit.
 
 The specification's limits are in signoff/ludra.limits.toml and signoff/ludra_int1.limits.toml,
 equal copies of the locked files. signoff/ludra.toml lists the cells (ludra_int1 with its layout),
 benches and faults and adds the project's own rows: tg_ron_swing, vicm_release,
-vicm_release_late, selftest_periods and selftest_periods_mismatch. The planted faults are a
-cascode slip in ludra_ota aimed at pm_ota2 (tests/faults/ota_cascode_length.patch) and a layout
-slip that takes the n side's CMFB sense from v1p (tests/faults/int1_sense_one_output.patch),
-caught by LVS.
+vicm_release_late, selftest_periods and selftest_periods_mismatch. The planted faults are two
+cascode slips in ludra_ota aimed at pm_ota2 and a layout slip that takes the n side's CMFB sense
+from v1p (tests/faults/int1_sense_one_output.patch), caught by LVS. The first cascode slip, both
+folding cascodes 10 um long (tests/faults/ota_cascode_length.patch), no longer brings pm_ota2
+below its limit and stands on the pending list. The second, both folding cascodes ten times
+wider and ten times longer (tests/faults/ota_cascode_area.patch), gave pm_ota2 of 19.8, 21.4
+and 17.6 deg at tt, ss_hot and ff_hot in `signoff sim signoff/ludra.toml loops --samples 0` with
+the patch applied, and at ss_cold the second OTA's loop gain no longer reached unity.
 
 ## Two commands
 

@@ -110,22 +110,37 @@ schematic simulations at tt unless a corner is named.
   unbidden precharges. Fix: the loop gate takes the same late phase as the input gate, inverted,
   so the loop closes as the input opens. With trtol 7 (Simulation, below) the startup bench at
   ss_cold then ran clean.
-- **The StrongARM latch flips at the end of its strobe (open).** In the selftest run of mismatch
-  sample 4 with the layout trial (Layout of the first integrator), the decision fell 10 ns after
-  the falling clock edge while v1 stood at +0.2 to +0.27 V, and the next strobe set it again, at
-  the same point of every period from 179 us on. A rerun of that deck to 182 us with the
-  comparator's nodes saved caught it at 178.5 us: with cclk still high, op at 1.800 V, on, xp, xn
-  and tail at 0 V, the next time step, 0.46 ns long and 0.7 ns before cclk fell, ended with op at
-  0.16 V and on at 1.51 V. No current in the circuit can turn a latch that is rail to rail within
-  half a nanosecond, so ngspice's step, taken just as the early phi2 edge began, converged on
-  the latch's other stable state. The time-step guard of the selftest bench covers the start of
-  the strobe (4 to 16 ns after the rising clock edge) and not its end. A wider reset of the pair
-  drains, tried first on a wrong guess at the cause, made the flips more frequent (the
-  comp_decision figures held, 2.06 ns for 5 mV at tt) and was not kept. Such a flip matters
-  because the reference switches close on the late phi1 about 6.2 ns after phi2 falls, while the
-  strobe's decision completes about 6.5 ns after it (2.76 ns of strobe delay and 3.78 ns to
-  decide at tt), so the wrong decision sits on Cin for a fraction of a nanosecond and a period
-  can gain or lose a clock. The fix is to be made in the latch's storage or in the guard.
+- **The StrongARM latch decided within steps far longer than its regeneration.** In the selftest
+  run of mismatch sample 4 with the layout trial (Layout of the first integrator), the decision
+  fell 10 ns after the falling clock edge while v1 stood at +0.2 to +0.27 V, and the next strobe
+  set it again, at the same point of every period from 179 us on. A rerun of that deck to 182 us
+  with the comparator's nodes saved caught it at 178.5 us: with cclk still high, op at 1.800 V,
+  on, xp, xn and tail at 0 V, one time step of 0.46 ns, 0.7 ns before cclk fell, ended with op at
+  0.16 V and on at 1.51 V, the latch's other stable state, which no current in the circuit can
+  reach in that time. A wider reset of the pair drains, tried first on a wrong guess at the
+  cause, made such flips more frequent and was not kept. Ending the strobe in the non-overlap
+  gap (cclk = g2 and (ck or the late phi1) and tse and tact), so that the comparator resets
+  before the early phi2 edge moves v1, was tried next: in `signoff sim signoff/ludra.toml
+  selftest` (four corners and four samples) it gave periods_off 2 at tt and 7, 8 and 4 in
+  samples 2 to 4, with periods of 46 and 43 clocks in turn in sample 3. A rerun of sample 3 to
+  41 us with the comparator's nodes saved showed the first strobe of the test deciding against
+  70 mV of input: ngspice crossed the regeneration in two steps of 0.27 ns, inside the bench's
+  time-step guard. The same rerun of the committed design decided that strobe right, but at two
+  zero crossings it decided against the sign of v1, at +13.8 and -25.6 mV. Cause: op and on carried about
+  10 fF, so the regeneration's time constant was a few picoseconds, a hundredth of the steps,
+  and their charge swing (18 fC) was within ngspice's charge tolerance (chgtol, 10 fC, times
+  trtol 7), so the truncation error never saw the regeneration; with steps that long the
+  implicit method can land on either stable state. The comp_decision deck alone, with the time
+  step capped at 1 ns, gave wrong decisions at tt, and at 0.6 ns at ss_cold. Fix: 98 fF MIM
+  capacitors on op and on. The same deck then decided right with steps capped anywhere from
+  20 ps to 3 ns at tt and at ss_cold; a decision of 5 mV takes 3.6 ns at tt and 6.8 ns at
+  ss_cold (2.1 and 3.4 ns before), well inside phi1, and the references it steers settle by the
+  end of phi1 whatever they saw first. The selftest bench's time-step guard is gone with it. In
+  `signoff sim signoff/ludra.toml selftest` of commit bb8dc3c (eight runs sharing the eight
+  cores) every period was 46 clocks at all four corners, as in the ideal loop, and 45 to 46 over
+  the four samples, periods_off 0 in all eight, with 7.5% less CPU time than with the guard
+  (2,211 s at tt against 2,387 s for the strobe trial in the same setting). The strobe trial is
+  not kept.
 
 ## Whole filter
 
@@ -181,6 +196,8 @@ schematic simulations at tt unless a corner is named.
   bench only): a source connected to nothing whose corners put breakpoints every 1 ns from 1 to
   16 ns after each rising clock edge; 47 of 47 decisions then followed v1 and the loop ran at 46
   clocks, for 37% more time points. Breakpoints every 0.5 ns cost 72% more and decided no better.
+  The guard was a bench's cover for the latch's bare nodes and is gone since the latch got its
+  capacitors (Comparator and clock generator, the last entry).
 - **Self-test period read from latch dips.** In CI the selftest post printed 13.4 clocks at tt:
   it counted every rising edge of the decision, and the SR latch dips while the comparator
   regenerates. v1 crossed zero every 46 clocks in all 20 periods. Fix: the post reads the
@@ -263,12 +280,14 @@ schematic simulations at tt unless a corner is named.
   (ready_us 37.2). Fix: trtol 7 for every whole-filter run. Whether the flip is in the latch or in
   the solver is open: a latch that must be guarded by a tolerance is not yet the robust storage
   the design asks for.
-- **Test-mode period one clock short, and the stray decisions (open).** With the hand-written
+- **Test-mode period one clock short, and the stray decisions.** With the hand-written
   clock generator the selftest bench at tt gave 45 clocks in every one of 20 periods (44.44 kHz),
   where the first clock generator gave 46: at each rising zero crossing the decision went high
   one strobe early, with v1 at about -20 mV, while the falling crossings followed v1. The strobe
-  now comes one slow inverter after phi2 falls. Neither this nor the stray decisions that cut 2 of
-  20 periods short at ss_cold with the first clock generator has a cause found yet.
+  now comes one slow inverter after phi2 falls. Both this and the stray decisions that cut 2 of
+  20 periods short at ss_cold with the first clock generator fit the comparator's latch deciding
+  in steps far longer than its regeneration; with the latch's capacitors every corner gives 46
+  clocks (Comparator and clock generator, the last entry).
 - **Self-test entered before the release.** With the release waiting for bok, the precharge
   released 7 to 12 us after en, later than the test raised at 5 us, so the test entry's own
   precharge never showed and the post failed the run. Fix: test rises at 18 us, and the run is
@@ -313,7 +332,7 @@ schematic simulations at tt unless a corner is named.
   of the flip-flops again, on latch nodes of about 20 fF. Fix: 50 fF MIM capacitors on q and qb.
   The comp_decision bench still decides 5 mV in 2.06 ns at tt and 3.47 ns at ss_cold, and the
   preset holds.
-- **Leaner flip-flops, tried for CPU time.** The NAND-latch flip-flops hold 42 transistors each,
+- **Leaner flip-flops, for CPU time.** The NAND-latch flip-flops held 42 transistors each,
   210 of the clock generator's 400. A flip-flop of 22 was tried: each latch a transmission gate
   into a static gate (a NAND with the clear in the master, a NOR in the slave), closed by a
   clocked inverter that is off while the transmission gate is on, with 50 fF on each held node.
@@ -326,7 +345,13 @@ schematic simulations at tt unless a corner is named.
   other decision instants from the first period on, so near a zero crossing the count of clocks
   follows numerical detail as well as the circuit (the traced flip of the comparator's latch
   under Comparator and clock generator is one such detail), and whether the flip-flop moved it
-  is not known. With so small a saving and that risk to a met row, the NAND latches stay.
+  is not known. With so small a saving and that risk to a met row, the NAND latches stayed at
+  first. With the comparator's latch capacitors (Comparator and clock generator, the last entry)
+  the same flip-flop was run again, in `signoff sim signoff/ludra.toml selftest` of commit
+  d49f43e: 46 clocks in every period at the four corners, 45 to 46 over the four samples,
+  periods_off 0 in all eight; startup gave 27.24 us at ss_cold and 33.74 us at ff_hot and wakeup
+  32.2 and 36.7 us (`signoff sim signoff/ludra.toml startup wakeup --corner ss_cold,ff_hot`). It
+  is now the clock generator's flip-flop: 300 transistors in all, 22 in each of five flip-flops.
 - **Device bypass, tried for CPU time.** ngspice's bypass option (a device whose terminal voltages
   moved less than the tolerances keeps its last currents) cut the dcgain bench at tt, with the
   leaner flip-flops above, from 268 to 177 CPU-seconds, with the gain moving from 0.0036 to
