@@ -59,24 +59,24 @@ The selftest bench raises test at 18 us, after the release at every corner, and 
 prints the period in clocks, fosc_khz, the amplitudes of v1 and v2, and periods_off, the number
 of periods more than one clock from the median, held at 0 by the project's rows selftest_periods
 (every corner) and selftest_periods_mismatch (four samples). The run of `.ci/run` in a fresh
-clone of commit 3b3955e (ludra_int1 extracted, the rest schematic, eight runs sharing the eight
-cores) gave:
+clone of commit bba0641 (ludra_int1 extracted, the rest schematic, the comparator's latch
+capacitors, no time-step guard) gave:
 
 | run | period (clocks) | fosc (kHz) | periods off | v1, v2 peak (mV) | CPU s |
 |---|---|---|---|---|---|
-| tt | 44 | 45.45 | 0 | 703, 569 | 2253 |
-| ss_cold | 46 | 43.48 | 0 | 700, 567 | 2463 |
-| ss_hot | 45 to 46 | 43.96 | 0 | 697, 566 | 2233 |
-| ff_hot | 44 to 45 | 44.94 | 0 | 707, 571 | 2366 |
-| tt, sample 1 | 45 to 46 | 44.38 | 0 | 704, 569 | 2269 |
-| tt, sample 2 | 46 | 43.48 | 0 | 703, 568 | 2291 |
-| tt, sample 3 | 46 | 43.48 | 0 | 703, 568 | 2146 |
-| tt, sample 4 | 44 | 45.45 | 0 | 703, 569 | 2282 |
+| tt | 46 | 43.48 | 0 | 703, 568 | 1703 |
+| ss_cold | 46 | 43.48 | 0 | 700, 567 | 1745 |
+| ss_hot | 46 | 43.48 | 0 | 696, 565 | 1677 |
+| ff_hot | 46 | 43.48 | 0 | 706, 570 | 1899 |
+| tt, sample 1 | 45 | 44.44 | 0 | 704, 569 | 1696 |
+| tt, sample 2 | 45 | 44.44 | 0 | 703, 569 | 1920 |
+| tt, sample 3 | 45 | 44.44 | 0 | 704, 569 | 1542 |
+| tt, sample 4 | 45 to 46 | 43.96 | 0 | 704, 569 | 1959 |
 
-The ideal loop gives 46 clocks. The count is not yet robust: with a leaner flip-flop, and with a
-layout trial, samples 1 and 4 gave periods two clocks off the median. In a rerun of one of them
-the comparator's regenerated latch went to the other state within one time step at the end of
-its strobe, shortly before the references switch (design notes).
+The ideal loop gives 46 clocks, as every corner now does. Before the comparator's latch nodes
+got their capacitors the count moved from 44 to 46 over the corners and, with a leaner
+flip-flop or a layout trial, some samples had periods two clocks off the median: the latch
+decided within time steps far longer than its regeneration (design notes).
 
 ## The drawn first integrator
 
@@ -195,7 +195,7 @@ for the drawn first integrator with DRC and LVS. Only **SIGNOFF PASS** is signed
 OPEN means that everything that failed stands on the pending list, signoff/pending, which CI
 prints with its reasons. The pending list holds the rows of the Python model and of the judge,
 the drawn integrator's row int1_pm_ota1 (above), vicm_release and vicm_release_late
-(Power-up), and the first planted cascode fault, which no longer brings pm_ota2 below its limit.
+(Power-up), and both planted cascode faults, which signoff does not count as caught (below).
 
 The specification's limits are in signoff/ludra.limits.toml and signoff/ludra_int1.limits.toml,
 equal copies of the locked files. signoff/ludra.toml lists the cells (ludra_int1 with its layout),
@@ -206,8 +206,11 @@ from v1p (tests/faults/int1_sense_one_output.patch), caught by LVS. The first ca
 folding cascodes 10 um long (tests/faults/ota_cascode_length.patch), no longer brings pm_ota2
 below its limit and stands on the pending list. The second, both folding cascodes ten times
 wider and ten times longer (tests/faults/ota_cascode_area.patch), gave pm_ota2 of 19.8, 21.4
-and 17.6 deg at tt, ss_hot and ff_hot in `signoff sim signoff/ludra.toml loops --samples 0` with
-the patch applied, and at ss_cold the second OTA's loop gain no longer reached unity.
+and 17.6 deg at tt, ss_hot and ff_hot in the fault run of `.ci/run` on commit bba0641, but at
+ss_cold the second OTA's loop gain no longer reached unity, so that run gave no value, and
+signoff does not count a row with a run that gave no value as a catch. It stands on the pending
+list too. The run of `.ci/run` on commit bba0641 ended SIGNOFF FAIL for that reason alone; the
+pending entry came after it, and CI has not been run again since.
 
 ## Two commands
 
@@ -222,28 +225,34 @@ make test            # the measurement code's tests
 Both install the Python packages of requirements.txt first, and `make typical` draws ludra_int1
 first. Until the judge exists, `make -j8 typical` exits non-zero for one reason alone: the
 selftest bench prints no pass flag, so the rows selftest_pass and selftest_mismatch have no value.
-Every other bench prints its figures. `make signoff` runs both sign-offs as CI does; `.ci/run` is
-the CI script.
+Every other bench prints its figures. Each bench writes to its own folder under build/typical/.
+Its wall time was not measured after the changes of the CI run in Run times; its selftest run
+alone takes about 2,100 CPU-seconds at tt (35 minutes on one core), so it does not yet finish
+within 15 minutes. `make signoff` runs both sign-offs as CI does; `.ci/run` is the CI script.
 
 ## Run times
 
 Each whole-filter bench prints its simulated time and the CPU time of its run (cpu_s).
 
-| bench | simulated, before | simulated, now | CPU s at tt, before | CPU s at tt, now |
-|---|---|---|---|---|
-| dcgain | 100 us | 85 us | 377 to 420 | 272 |
-| response | | 100 us | | 339 |
-| thd | | 145 us | | 514 |
-| wakeup | 80 us | 80 us | 281 | 302 |
-| startup | 80 us | 80 us | 317 | 256 |
-| selftest | 500 us | 439 us | 3120 | 2253 |
+| bench | simulated, before | simulated, now | CPU s at tt, before | CPU s at tt, 3b3955e | CPU s at tt, now |
+|---|---|---|---|---|---|
+| dcgain | 100 us | 85 us | 377 to 420 | 272 | 320 |
+| response | | 100 us | | 339 | 373 |
+| thd | | 145 us | | 514 | 453 |
+| wakeup | 80 us | 80 us | 281 | 302 | 278 |
+| startup | 80 us | 80 us | 317 | 256 | 258 |
+| selftest | 500 us | 439 us | 3120 | 2253 | 1703 |
 
 Before: the first clock generator (426 transistors), SAR load on its own sources, no KLU, four to
-eight runs sharing the eight cores. Now: the run of `.ci/run` of commit 3b3955e, eight runs
-sharing the eight cores, with the hand-written clock generator (400 transistors: 190 in its
-gates and 42 in each of its five flip-flops), the SAR load on the filter's phases, KLU and
-ludra_int1 extracted. That run took 4,382 s (73 minutes) in all, over the 45 minutes that CI is
-to take: the eight selftest runs alone are about 18,400 CPU-seconds.
+eight runs sharing the eight cores. 3b3955e: the run of `.ci/run` of that commit, with the
+hand-written clock generator (400 transistors: 190 in its gates and 42 in each of its five
+flip-flops), the SAR load on the filter's phases, KLU, ludra_int1 extracted and the selftest
+bench's time-step guard; 4,382 s (73 minutes) in all, 34,100 CPU-seconds. Now: the run of
+`.ci/run` of commit bba0641, with the 22-transistor flip-flops (300 transistors in the clock
+generator), the comparator's latch capacitors and no time-step guard; 3,721 s (62 minutes) in
+all, 28,600 CPU-seconds, of which the eight selftest runs are 14,100. A single run's CPU time
+moves with what shares the cores (dcgain at tt took more this time), so the totals compare
+better than single runs. CI is still 17 minutes over the 45 that it is to take.
 
 ## Files
 

@@ -16,6 +16,13 @@ schematic simulations at tt unless a corner is named.
   0.3 pF. Fix: W = 56 um at L = 1.5 um.
 - **Common mode after precharge.** At ff_hot the precharge switches' charge injection leaves the
   output common mode 9 mV off vcm for a few clocks. Open; within the CMFB's range.
+- **A planted cascode slip that signoff does not count as caught.** Both folding cascodes drawn
+  at W 160 um and L 10 um (tests/faults/ota_cascode_area.patch) brought pm_ota2 to 19.8, 21.4 and
+  17.6 deg at tt, ss_hot and ff_hot, but at ss_cold the second OTA's loop gain stayed below unity
+  (0.022 at 1 kHz), the loops post printed no pm2_deg there, and the fault run of `.ci/run` on
+  commit bba0641 counted no catch, so that run ended SIGNOFF FAIL. The case stays in and stands
+  on the pending list; a slip that moves pm_ota2 below 60 deg with every corner still
+  measurable is still to be found.
 
 ## Bias (ludra_bias)
 
@@ -117,30 +124,29 @@ schematic simulations at tt unless a corner is named.
   with the comparator's nodes saved caught it at 178.5 us: with cclk still high, op at 1.800 V,
   on, xp, xn and tail at 0 V, one time step of 0.46 ns, 0.7 ns before cclk fell, ended with op at
   0.16 V and on at 1.51 V, the latch's other stable state, which no current in the circuit can
-  reach in that time. A wider reset of the pair drains, tried first on a wrong guess at the
-  cause, made such flips more frequent and was not kept. Ending the strobe in the non-overlap
-  gap (cclk = g2 and (ck or the late phi1) and tse and tact), so that the comparator resets
-  before the early phi2 edge moves v1, was tried next: in `signoff sim signoff/ludra.toml
-  selftest` (four corners and four samples) it gave periods_off 2 at tt and 7, 8 and 4 in
-  samples 2 to 4, with periods of 46 and 43 clocks in turn in sample 3. A rerun of sample 3 to
-  41 us with the comparator's nodes saved showed the first strobe of the test deciding against
-  70 mV of input: ngspice crossed the regeneration in two steps of 0.27 ns, inside the bench's
-  time-step guard. The same rerun of the committed design decided that strobe right, but at two
-  zero crossings it decided against the sign of v1, at +13.8 and -25.6 mV. Cause: op and on carried about
-  10 fF, so the regeneration's time constant was a few picoseconds, a hundredth of the steps,
-  and their charge swing (18 fC) was within ngspice's charge tolerance (chgtol, 10 fC, times
-  trtol 7), so the truncation error never saw the regeneration; with steps that long the
-  implicit method can land on either stable state. The comp_decision deck alone, with the time
-  step capped at 1 ns, gave wrong decisions at tt, and at 0.6 ns at ss_cold. Fix: 98 fF MIM
-  capacitors on op and on. The same deck then decided right with steps capped anywhere from
-  20 ps to 3 ns at tt and at ss_cold; a decision of 5 mV takes 3.6 ns at tt and 6.8 ns at
-  ss_cold (2.1 and 3.4 ns before), well inside phi1, and the references it steers settle by the
-  end of phi1 whatever they saw first. The selftest bench's time-step guard is gone with it. In
-  `signoff sim signoff/ludra.toml selftest` of commit bb8dc3c (eight runs sharing the eight
-  cores) every period was 46 clocks at all four corners, as in the ideal loop, and 45 to 46 over
-  the four samples, periods_off 0 in all eight, with 7.5% less CPU time than with the guard
-  (2,211 s at tt against 2,387 s for the strobe trial in the same setting). The strobe trial is
-  not kept.
+  reach in that time. A wider reset of the pair drains, tried first on a wrong guess at the cause,
+  made such flips more frequent and was not kept. Ending the strobe in the non-overlap gap (cclk =
+  g2 and (ck or the late phi1) and tse and tact), so that the comparator resets before the early
+  phi2 edge moves v1, was tried next: in `signoff sim signoff/ludra.toml selftest` (four corners
+  and four samples) it gave periods_off 2 at tt and 7, 8 and 4 in samples 2 to 4, with periods of
+  46 and 43 clocks in turn in sample 3. A rerun of sample 3 to 41 us with the comparator's nodes
+  saved showed the first strobe of the test deciding against 70 mV of input: ngspice crossed the
+  regeneration in two steps of 0.27 ns, inside the bench's time-step guard. The same rerun of the
+  committed design decided that strobe right, but at two zero crossings it decided against the
+  sign of v1, at +13.8 and -25.6 mV. Cause: op and on carried about 10 fF, so the regeneration's
+  time constant was an estimated few picoseconds, a hundredth of the steps, and their charge swing
+  (18 fC) was within ngspice's charge tolerance (chgtol, 10 fC, times trtol 7), so the truncation
+  error never saw the regeneration; with steps that long the implicit method can land on either
+  stable state. The comp_decision deck alone, rerun by hand with the time step capped at 1 ns,
+  gave wrong decisions at tt, and at 0.6 ns at ss_cold. Fix: 98 fF MIM capacitors on op and on.
+  The same deck then decided right with steps capped anywhere from 20 ps to 3 ns at tt and at
+  ss_cold; a decision of 5 mV takes 3.6 ns at tt and 6.8 ns at ss_cold (2.1 and 3.4 ns before),
+  well inside phi1, and the references it steers settle by the end of phi1 whatever they saw
+  first. The selftest bench's time-step guard is gone with it. In `signoff sim signoff/ludra.toml
+  selftest` of commit bb8dc3c (eight runs sharing the eight cores) every period was 46 clocks at
+  all four corners, as in the ideal loop, and 45 to 46 over the four samples, periods_off 0 in all
+  eight, with 7.5% less CPU time than with the guard (2,211 s at tt against 2,387 s for the strobe
+  trial in the same setting). The strobe trial is not kept.
 
 ## Whole filter
 
@@ -286,8 +292,9 @@ schematic simulations at tt unless a corner is named.
   one strobe early, with v1 at about -20 mV, while the falling crossings followed v1. The strobe
   now comes one slow inverter after phi2 falls. Both this and the stray decisions that cut 2 of
   20 periods short at ss_cold with the first clock generator fit the comparator's latch deciding
-  in steps far longer than its regeneration; with the latch's capacitors every corner gives 46
-  clocks (Comparator and clock generator, the last entry).
+  in steps far longer than its regeneration, though neither was rerun to show it; with the
+  latch's capacitors every corner gives 46 clocks (Comparator and clock generator, the last
+  entry).
 - **Self-test entered before the release.** With the release waiting for bok, the precharge
   released 7 to 12 us after en, later than the test raised at 5 us, so the test entry's own
   precharge never showed and the post failed the run. Fix: test rises at 18 us, and the run is
