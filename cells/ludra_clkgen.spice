@@ -37,8 +37,8 @@ xqbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.2
 * ngspice's charge tolerance (chgtol, 10 fC) is about what a bare node of 5 fF swings, so the
 * truncation error of one long step could carry a held node across unseen. With bare nodes every
 * master of the clock generator went to the other state at once within one 0.76 ns step in the
-* non-overlap gap (Design notes, Whole filter). About 50 fF on each held node keeps its swing ten
-* times above the tolerance.
+* non-overlap gap (Design notes, Whole filter). About 50 fF on each held node keeps its swing about
+* nine times the tolerance.
 xcmi mi vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
 xcmb mb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
 xcsi si vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF

@@ -76,8 +76,7 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
      - Block benches comp_decision (0.5 mV decided in 12.4 ns at ss_cold with the latch
        capacitors, against about 240 ns of phi1) and clkgen_phases (gap 18.8 ns at ss_cold with
        the first clock generator), run by make, not by CI, as no row uses them. The selftest
-       bench runs in CI; with the latch capacitors every period at the four corners was 46 clocks,
-       the ideal loop's count, in `signoff sim signoff/ludra.toml selftest` of commit bb8dc3c.
+       bench runs in CI and gives the ideal loop's 46 clocks at every corner (R14).
    * - R9
      - The judge could wrap its count and never end without oscillation.
      - minor
@@ -143,8 +142,8 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
        (design notes). The StrongARM latch decided within time steps a hundred times its
        regeneration, with a charge swing inside ngspice's charge tolerance, so the step could end
        on either side (design notes, the StrongARM latch decided within steps far longer than its
-       regeneration). Fix: 98 fF on op and on; the comp_decision deck then decides right with
-       steps capped from 20 ps to 3 ns, and the selftest bench needs no time-step guard. In
+       regeneration). Fix: 98 fF on op and on; the comp_decision deck, rerun by hand, then
+       decides right with steps capped from 20 ps to 3 ns, and the selftest bench needs no time-step guard. In
        `signoff sim signoff/ludra.toml selftest` of commit bb8dc3c every period was 46 clocks
        at the four corners and 45 to 46 over the four samples, periods_off 0 in all eight.
      - selftest prints periods_off; the project rows selftest_periods (every corner) and

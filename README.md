@@ -181,8 +181,8 @@ not run again with the hand-written clock generator, so those two rows describe 
 
 Every block worked at every crossing and met every bounded row. ota_ac, tg_ron and swn_ron hold
 no kit resistor or capacitor, nor did the earlier comparator, so the passives do not move them;
-the comparator now holds two MIM capacitors on its latch nodes, and its row was not rerun. The one figure
-that the passives move far is vcmi, from 0.387 V (ss, low resistors) to 0.492 V (ff, high
+the comparator now holds two MIM capacitors on its latch nodes, and its row was not rerun. The
+one figure that the passives move far is vcmi, from 0.387 V (ss, low resistors) to 0.492 V (ff, high
 resistors), because vcmi is vdd/8 plus a current into a poly resistor. The whole-filter benches
 were not run at the crossings.
 
