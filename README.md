@@ -206,7 +206,8 @@ from v1p (tests/faults/int1_sense_one_output.patch), caught by LVS. The first ca
 folding cascodes 10 um long (tests/faults/ota_cascode_length.patch), no longer brings pm_ota2
 below its limit and stands on the pending list. The second, both folding cascodes ten times
 wider and ten times longer (tests/faults/ota_cascode_area.patch), gave pm_ota2 of 19.8, 21.4
-and 17.6 deg at tt, ss_hot and ff_hot in the fault run of `.ci/run` on commit bba0641, but at
+and 17.6 deg at tt, ss_hot and ff_hot (the second OTA on the schematic, ludra_int1 extracted) in
+the fault run of `.ci/run` on commit bba0641, but at
 ss_cold the second OTA's loop gain no longer reached unity, so that run gave no value, and
 signoff does not count a row with a run that gave no value as a catch. It stands on the pending
 list too. The run of `.ci/run` on commit bba0641 ended SIGNOFF FAIL for that reason alone; the
