@@ -44,7 +44,11 @@ def square(layer, x, y, size):
 #   sinks         A B B A   (foldp, foldn on a shared vss source)
 #   top sources   A B B A   (topp, topn, two fingers on each drain column)
 #   n cascodes    A | B B | A,  p cascodes A A | B B B B | A A (no terminal in common)
-#   reference     pref pcmb pref on shared vdd sources
+#   reference     pref alone, pcmb alone
+# The model's current density differs between finger widths, so pref takes the 6.4 um fingers of
+# the tail and top sources and pcmb the nearest width that divides its 16 um. With 8 um fingers
+# on pref and pcmb the tail ran 4.5% and the top sources 2.6% above their ratio and the replica
+# 2% below, which put vcmb 4.7 mV under the sink gate and v1's common mode 8 mV above vcm.
 INPAIR = " ".join(["foldn tail foldp tail"] * 4 + ["foldn"])
 
 SIDE_P = [
@@ -93,7 +97,8 @@ CENTRE = [
         ("n", 4, 1.5, "cmbmid vss pcsmid", "vcmb vcmb"),
     ]),
     ("P", "vdd", [
-        ("p", 8, 2, "vdd ibp vdd vcmb vdd ibp vdd", "ibp " * 6),
+        ("p", 6.4, 2, "vdd ibp vdd ibp vdd ibp", "ibp " * 5),
+        ("p", 5.34, 2, "vdd vcmb vdd vcmb", "ibp " * 3),
         ("p", 6.4, 2, " ".join(["vdd tail"] * 6 + ["vdd"]), "ibp " * 12),
     ]),
 ]
@@ -112,6 +117,15 @@ def mirrored(zones):
 ROW = SIDE_P + CENTRE + mirrored(SIDE_P)
 
 verticals = []   # (x, y from, net): met2 risers into the channel
+shields = []     # (x, phase nets): vss met2 risers between the risers of a shielded strip
+
+# cmc floats for a whole clock and the refresh plates and vcmb are sampled as their switches open,
+# so a strip that switches one of them takes a vss riser between every pair of its risers. Each
+# phase riser beside cmc had put 4.5 fF from phi1 onto it, which held v1's common mode near 100 mV
+# above vcm in phi2.
+PHASES = {"phi1", "phi1b", "phi2", "phi2b"}
+SHIELDED = {"cmc", "rcp", "rcn", "vcmb"}
+SHIELD_PITCH = 0.9   # column to gate, against 0.6 unshielded: 0.3 risers, 0.2 shield, 0.2 spaces
 
 
 def column(x, width, net):
@@ -147,6 +161,12 @@ def strip(x, kind, width, length, terms, gates):
     half = max(0.6, round(length / 2 + 0.3, 2))
     terms, gates = terms.split(), gates.split()
     assert len(gates) == len(terms) - 1
+    shielded = SHIELDED & set(terms) and PHASES & set(gates)
+    if shielded:
+        half = max(half, SHIELD_PITCH)
+        phases = sorted(PHASES & set(gates))
+        for i in range(2 * len(gates)):
+            shields.append((x + half * (i + 0.5), phases))
     left, right = x - 0.2, x + 2 * half * (len(terms) - 1) + 0.2
     box("diff", left, 0, right, width)
     box("psdm" if kind[0] == "p" else "nsdm", left - 0.125, -0.125, right + 0.125, width + 0.125)
@@ -237,9 +257,12 @@ for letter, count in COUNTS.items():
 
 # Nets of the array go down to the channel on met4 spines, p nets at the left edge, n nets at the
 # right, mirrored; cmc and vss get one each side.
+# The CMFB's spines lie outermost, behind the vss spine: beside gp, the spine of rcp had taken
+# 12.8 fF from it, and gp's common mode steps by about 16 mV between the phases.
 side = lambda net: "both" if net in ("cmc", "vss") else ("n" if net[-1] == "n" else "p")
 spine_nets = sorted({n for pair in PLATES.values() for n in pair})
-left_nets = [n for n in spine_nets if side(n) in ("p", "both")]
+CMFB_SPINES = ["vss", "cmc", "rcp", "rop"]
+left_nets = [n for n in spine_nets if side(n) in ("p", "both") and n not in CMFB_SPINES] + CMFB_SPINES
 right_nets = [{"cmc": "cmc", "vss": "vss"}.get(n, n[:-1] + "n") for n in left_nets]
 
 tracks = {}      # channel tracks: (y, net) -> [x from, x to]
@@ -251,12 +274,15 @@ def touch(y, net, x):
     span[0], span[1] = min(span[0], x), max(span[1], x)
 
 
-# Routing channel over the row, one met3 track a net. gp and gn lie between supply tracks.
+# Routing channel over the row, one met3 track a net. gp and gn lie between supply tracks. The
+# CMFB's tracks run far past the short phase tracks under them, and there they faced the
+# full-length switch tracks across an empty gap (s1bqb put 2.2 fF on cmc), so a vss track
+# ("shield") lies under them for their whole length.
 CHANNEL_NETS = (
     "vdd gp vss gn vcmi vcm ibp ibn inp inn trefp trefn v2p v2n v1p v1n o1p o1n "
     "tinp tinn binp binn tfbp tfbn bfbp bfbn tqap tqan bqap bqan tqbp tqbn bqbp bqbn "
     "s1t t1t s1tq t1tq pre preb s1in s1inb s1tp s1tpb s1tn s1tnb r1b r1bb s1b s1bb r1bq r1bqb s1bq s1bqb "
-    "phi1 phi1b phi2 phi2b cmc vcmb rcp rcn rop ron tail foldp foldn topp topn vbpc "
+    "phi1 phi1b phi2 phi2b shield cmc vcmb rcp rcn rop ron tail foldp foldn topp topn vbpc "
     "nbmid cmbmid pcsmid pbmid").split()
 channel_y = tallest + 2.0
 track_y = {net: channel_y + i * TRACK for i, net in enumerate(CHANNEL_NETS)}
@@ -264,6 +290,28 @@ for x, y, net in verticals:
     box("met2", x - 0.15, y, x + 0.15, track_y[net] + 0.185)
     vias.append(("via2", x, track_y[net]))
     touch(track_y[net], net, x)
+
+# Cancelling stub. The switches from the refresh plates to cmc put their channel charge on cmc as
+# phi1 falls, which the schematic shows as v1's common mode 9 mV higher in phi2 than in phi1. A
+# phi2 stub hangs between the two cmc risers at the end of the shielded strip to give back that
+# charge; its length sets about 0.12 fF a micron.
+CANCEL_LENGTH = 6.5
+risers = sorted(verticals)
+for (xa, _, a), (xb, _, b) in zip(risers, risers[1:]):
+    if a == b == "cmc" and xb - xa < 1.1 and not any(xa < x < xb for x, _ in shields):
+        xm = (xa + xb) / 2
+        box("met2", xm - 0.1, track_y["phi2"] - CANCEL_LENGTH, xm + 0.1, track_y["phi2"] + 0.185)
+        box("met2", xm - 0.14, track_y["phi2"] - 0.185, xm + 0.14, track_y["phi2"] + 0.185)
+        vias.append(("via2", xm, track_y["phi2"]))
+        touch(track_y["phi2"], "phi2", xm)
+
+# shield risers from the diffusion up to the shield track, tied to it and to the vss track
+for x, phases in shields:
+    box("met2", x - 0.1, 0, x + 0.1, track_y["shield"] + 0.185)
+    for net in ("vss", "shield"):
+        box("met2", x - 0.14, track_y[net] - 0.185, x + 0.14, track_y[net] + 0.185)
+        vias.append(("via2", x, track_y[net]))
+        touch(track_y[net], "shield" if net == "shield" else "vss", x)
 
 # the array, bottom row first, each row's channel under it
 array_left = (row_right - len(cells[0]) * UNIT_X) / 2
@@ -314,6 +362,9 @@ for (sx, net), ty in spine_top.items():
     vias.append(("via3", sx, track_y[net]))
     touch(track_y[net], net, sx)
 
+shielded_tracks = [tracks[(round(track_y[net], 3), net)] for net in ("cmc", "vcmb", "rcp", "rcn", "rop", "ron")]
+touch(track_y["shield"], "shield", min(span[0] for span in shielded_tracks))
+touch(track_y["shield"], "shield", max(span[1] for span in shielded_tracks))
 for (ty, net), (x1, x2) in tracks.items():
     box("met3", x1 - 0.25, ty - 0.2, x2 + 0.25, ty + 0.2)
 for layer, vx, vy in vias:
