@@ -11,20 +11,22 @@ xcrp rcp rop sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; 50 fF unit, a third of t
 xcrn rcn ron sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; 50 fF unit, a third of the error per clock
 
 * refresh caps to vcm and vcmb in pa
+* The switches on the cmc side (to vcmb and to cmc) are of minimum width, because the channel charge
+* they leave on the refresh plates and on cmc offsets the output common mode.
 xnavp rop pa vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt, passes vcm at 1.62 V
 xpavp rop pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt minimum length
 xnavn ron pa vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt, passes vcm at 1.62 V
 xpavn ron pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt minimum length
-xnabp rcp pa vcmb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 50 fF settles in a few ns
-xnabn rcn pa vcmb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 50 fF settles in a few ns
+xnabp rcp pa vcmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 50 fF settles in a few ns
+xnabn rcn pa vcmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 50 fF settles in a few ns
 
 * refresh caps across outputs and cmc in pb
 xnbop rop pb outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt, passes 0.56 to 1.06 V
 xpbop rop pbb outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt minimum length
 xnbon ron pb outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt, passes 0.56 to 1.06 V
 xpbon ron pbb outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt minimum length
-xnbcp rcp pb cmc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cmc stays below 0.8 V
-xnbcn rcn pb cmc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cmc stays below 0.8 V
+xnbcp rcp pb cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; cmc stays below 0.8 V
+xnbcn rcn pb cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; cmc stays below 0.8 V
 
 * precharge
 * The output switches must hold against the full OTA output current of about 20 uA.

@@ -44,11 +44,9 @@ def square(layer, x, y, size):
 #   sinks         A B B A   (foldp, foldn on a shared vss source)
 #   top sources   A B B A   (topp, topn, two fingers on each drain column)
 #   n cascodes    A | B B | A,  p cascodes A A | B B B B | A A (no terminal in common)
-#   reference     pref alone, pcmb alone
-# The model's current density differs between finger widths, so pref takes the 6.4 um fingers of
-# the tail and top sources and pcmb the nearest width that divides its 16 um. With 8 um fingers
-# on pref and pcmb the tail ran 4.5% and the top sources 2.6% above their ratio and the replica
-# 2% below, which put vcmb 4.7 mV under the sink gate and v1's common mode 8 mV above vcm.
+#   reference     pref, then pcmb
+# The model's current density changes with finger width, so pref takes the 6.4 um fingers of the
+# tail and top sources, and pcmb the width nearest to them that divides its 16 um.
 INPAIR = " ".join(["foldn tail foldp tail"] * 4 + ["foldn"])
 
 SIDE_P = [
@@ -79,7 +77,7 @@ CENTRE = [
     ("N", "vss", [
         ("nl", 1, 0.15, "v1p rop vcm ron v1n", "phi1 phi2 phi2 phi1"),
         ("nl", 4, 0.15, "v1p vcm v1n", "pre pre"),
-        ("n", 1, 0.15, "cmc rcp vcmb rcn cmc", "phi1 phi2 phi2 phi1"),
+        ("n", 0.42, 0.15, "cmc rcp vcmb rcn cmc", "phi1 phi2 phi2 phi1"),
         ("n", 1, 0.15, "cmc vcmb", "pre"),
         ("n", 8, 1, "foldp o1p", "ibn"),
         ("n", 8, 1, "o1n foldn o1n", "ibn ibn"),
@@ -117,15 +115,13 @@ def mirrored(zones):
 ROW = SIDE_P + CENTRE + mirrored(SIDE_P)
 
 verticals = []   # (x, y from, net): met2 risers into the channel
-shields = []     # (x, phase nets): vss met2 risers between the risers of a shielded strip
+shields = []     # x of the vss met2 risers between the risers of a shielded strip
 
-# cmc floats for a whole clock and the refresh plates and vcmb are sampled as their switches open,
-# so a strip that switches one of them takes a vss riser between every pair of its risers. Each
-# phase riser beside cmc had put 4.5 fF from phi1 onto it, which held v1's common mode near 100 mV
-# above vcm in phi2.
+# cmc floats for the whole clock, and the refresh plates and vcmb are sampled as their switches
+# open, so a strip that switches one of them on a phase gets a vss riser between every two risers.
 PHASES = {"phi1", "phi1b", "phi2", "phi2b"}
 SHIELDED = {"cmc", "rcp", "rcn", "vcmb"}
-SHIELD_PITCH = 0.9   # column to gate, against 0.6 unshielded: 0.3 risers, 0.2 shield, 0.2 spaces
+SHIELD_PITCH = 0.9   # column to gate: 0.3 risers, a 0.2 shield and 0.2 spaces
 
 
 def column(x, width, net):
@@ -161,12 +157,9 @@ def strip(x, kind, width, length, terms, gates):
     half = max(0.6, round(length / 2 + 0.3, 2))
     terms, gates = terms.split(), gates.split()
     assert len(gates) == len(terms) - 1
-    shielded = SHIELDED & set(terms) and PHASES & set(gates)
-    if shielded:
+    if SHIELDED & set(terms) and PHASES & set(gates):
         half = max(half, SHIELD_PITCH)
-        phases = sorted(PHASES & set(gates))
-        for i in range(2 * len(gates)):
-            shields.append((x + half * (i + 0.5), phases))
+        shields.extend(x + half * (i + 0.5) for i in range(2 * len(gates)))
     left, right = x - 0.2, x + 2 * half * (len(terms) - 1) + 0.2
     box("diff", left, 0, right, width)
     box("psdm" if kind[0] == "p" else "nsdm", left - 0.125, -0.125, right + 0.125, width + 0.125)
@@ -256,9 +249,8 @@ for letter, count in COUNTS.items():
             assert sum(c - 7.5 for c, _ in places) == 0, unit
 
 # Nets of the array go down to the channel on met4 spines, p nets at the left edge, n nets at the
-# right, mirrored; cmc and vss get one each side.
-# The CMFB's spines lie outermost, behind the vss spine: beside gp, the spine of rcp had taken
-# 12.8 fF from it, and gp's common mode steps by about 16 mV between the phases.
+# right, mirrored; cmc and vss get one each side. The CMFB's spines lie outermost, behind the vss
+# spine, away from gp and the top plates, whose common mode steps between the phases.
 side = lambda net: "both" if net in ("cmc", "vss") else ("n" if net[-1] == "n" else "p")
 spine_nets = sorted({n for pair in PLATES.values() for n in pair})
 CMFB_SPINES = ["vss", "cmc", "rcp", "rop"]
@@ -275,9 +267,8 @@ def touch(y, net, x):
 
 
 # Routing channel over the row, one met3 track a net. gp and gn lie between supply tracks. The
-# CMFB's tracks run far past the short phase tracks under them, and there they faced the
-# full-length switch tracks across an empty gap (s1bqb put 2.2 fF on cmc), so a vss track
-# ("shield") lies under them for their whole length.
+# CMFB's tracks reach far past the short phase tracks below them, so a vss track (shield) runs
+# under their whole length; without it they faced the switch tracks across an empty gap.
 CHANNEL_NETS = (
     "vdd gp vss gn vcmi vcm ibp ibn inp inn trefp trefn v2p v2n v1p v1n o1p o1n "
     "tinp tinn binp binn tfbp tfbn bfbp bfbn tqap tqan bqap bqan tqbp tqbn bqbp bqbn "
@@ -291,14 +282,14 @@ for x, y, net in verticals:
     vias.append(("via2", x, track_y[net]))
     touch(track_y[net], net, x)
 
-# Cancelling stub. The switches from the refresh plates to cmc put their channel charge on cmc as
-# phi1 falls, which the schematic shows as v1's common mode 9 mV higher in phi2 than in phi1. A
-# phi2 stub hangs between the two cmc risers at the end of the shielded strip to give back that
-# charge; its length sets about 0.12 fF a micron.
+# Cancelling stub. The switches from the refresh plates to cmc leave part of their channel charge
+# on cmc as phi1 falls, which raises v1's common mode in phi2. A phi2 stub between the two cmc
+# risers at the end of the shielded strip gives it back, about 0.18 fF a micron. Its length is
+# set at ff_hot, where the switch charge is largest.
 CANCEL_LENGTH = 6.5
 risers = sorted(verticals)
 for (xa, _, a), (xb, _, b) in zip(risers, risers[1:]):
-    if a == b == "cmc" and xb - xa < 1.1 and not any(xa < x < xb for x, _ in shields):
+    if a == b == "cmc" and xb - xa < 1.1 and not any(xa < x < xb for x in shields):
         xm = (xa + xb) / 2
         box("met2", xm - 0.1, track_y["phi2"] - CANCEL_LENGTH, xm + 0.1, track_y["phi2"] + 0.185)
         box("met2", xm - 0.14, track_y["phi2"] - 0.185, xm + 0.14, track_y["phi2"] + 0.185)
@@ -306,12 +297,12 @@ for (xa, _, a), (xb, _, b) in zip(risers, risers[1:]):
         touch(track_y["phi2"], "phi2", xm)
 
 # shield risers from the diffusion up to the shield track, tied to it and to the vss track
-for x, phases in shields:
+for x in shields:
     box("met2", x - 0.1, 0, x + 0.1, track_y["shield"] + 0.185)
     for net in ("vss", "shield"):
         box("met2", x - 0.14, track_y[net] - 0.185, x + 0.14, track_y[net] + 0.185)
         vias.append(("via2", x, track_y[net]))
-        touch(track_y[net], "shield" if net == "shield" else "vss", x)
+        touch(track_y[net], net, x)
 
 # the array, bottom row first, each row's channel under it
 array_left = (row_right - len(cells[0]) * UNIT_X) / 2
