@@ -133,7 +133,8 @@ def column(x, width, net):
         square("licon", x, y, 0.17)
         square("mcon", x, y, 0.17)
     box("li", x - 0.085, ys[0] - 0.165, x + 0.085, ys[-1] + 0.165)
-    box("met1", x - 0.145, ys[0] - 0.145, x + 0.145, ys[-1] + 0.175)
+    # a single contact leaves too little met1 under the via for via.5a
+    box("met1", x - 0.145, ys[0] - (0.165 if count == 1 else 0.145), x + 0.145, ys[-1] + 0.175)
     square("via1", x, ys[-1], 0.15)
     verticals.append((x, ys[-1] - 0.175, net))
 
