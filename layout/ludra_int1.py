@@ -250,12 +250,13 @@ for letter, count in COUNTS.items():
             assert sum(c - 7.5 for c, _ in places) == 0, unit
 
 # Nets of the array go down to the channel on met4 spines, p nets at the left edge, n nets at the
-# right, mirrored; cmc and vss get one each side. The CMFB's spines lie outermost, behind the vss
-# spine, away from gp and the top plates, whose common mode steps between the phases.
+# right, mirrored; cmc and vss get one each side. The vss spine lies between gp and rcp, whose
+# charge sets the refresh and which gp's common-mode step between the phases had moved. The
+# other neighbours stay as they were, since they set part of the filter's coefficients.
 side = lambda net: "both" if net in ("cmc", "vss") else ("n" if net[-1] == "n" else "p")
 spine_nets = sorted({n for pair in PLATES.values() for n in pair})
-CMFB_SPINES = ["vss", "cmc", "rcp", "rop"]
-left_nets = [n for n in spine_nets if side(n) in ("p", "both") and n not in CMFB_SPINES] + CMFB_SPINES
+left_nets = [n for n in spine_nets if side(n) in ("p", "both") and n != "vss"]
+left_nets.insert(left_nets.index("gp") + 1, "vss")
 right_nets = [{"cmc": "cmc", "vss": "vss"}.get(n, n[:-1] + "n") for n in left_nets]
 
 tracks = {}      # channel tracks: (y, net) -> [x from, x to]
@@ -354,9 +355,11 @@ for (sx, net), ty in spine_top.items():
     vias.append(("via3", sx, track_y[net]))
     touch(track_y[net], net, sx)
 
-shielded_tracks = [tracks[(round(track_y[net], 3), net)] for net in ("cmc", "vcmb", "rcp", "rcn", "rop", "ron")]
-touch(track_y["shield"], "shield", min(span[0] for span in shielded_tracks))
-touch(track_y["shield"], "shield", max(span[1] for span in shielded_tracks))
+# the shield track as long as the CMFB's tracks above it
+for net in ("cmc", "vcmb", "rcp", "rcn", "rop", "ron"):
+    for end in tracks[(round(track_y[net], 3), net)]:
+        touch(track_y["shield"], "shield", end)
+
 for (ty, net), (x1, x2) in tracks.items():
     box("met3", x1 - 0.25, ty - 0.2, x2 + 0.25, ty + 0.2)
 for layer, vx, vy in vias:
