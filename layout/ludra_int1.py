@@ -286,8 +286,8 @@ for x, y, net in verticals:
 
 # Cancelling stub. The switches from the refresh plates to cmc leave part of their channel charge
 # on cmc as phi1 falls, which raises v1's common mode in phi2. A phi2 stub between the two cmc
-# risers at the end of the shielded strip gives it back, about 0.18 fF a micron. Its length is
-# set at ff_hot, where the switch charge is largest.
+# risers at the end of the shielded strip gives it back, about 0.18 fF a micron. Its length leaves
+# v1's common mode in phi2, when the second integrator samples it, slightly below that in phi1.
 CANCEL_LENGTH = 6.5
 risers = sorted(verticals)
 for (xa, _, a), (xb, _, b) in zip(risers, risers[1:]):

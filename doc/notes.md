@@ -224,7 +224,7 @@ schematic simulations at tt unless a corner is named.
   operation at release, in the wakeup bench and in wakeup_late, where ibias comes 5 us after en.
   At ff_hot that misses the 30 mV row (open): in operation the inputs settle about 30 mV below
   vcmi, most likely by the injection of the top-plate switches, so a later release does not help.
-- **Summing nodes that settle below vcmi (open).** The wakeup deck at tt, rerun for 25 us with
+- **Summing nodes that settle below vcmi.** The wakeup deck at tt, rerun for 25 us with
   the common-mode nodes saved, shows where the 87 mV of vicm_release comes from. At the release
   both summing nodes sit at vcmi (0.46 V). In operation int1's output common mode is 1.001 V at
   the end of phi2, against vcm at 0.904 V, and 0.937 V at the end of phi1. The second integrator
@@ -232,8 +232,9 @@ schematic simulations at tt unless a corner is named.
   settles where Ca and the 190 fF on each top plate bring no net charge:
   vcmi + 0.8 (vcm - v1cm) = 0.453 + 0.8 (0.902 - 1.001) = 0.374 V, as read from the run. The
   first integrator's node settles lower too, through Cq, which samples v1 in phi1. Injection of
-  the top-plate switches, first suspected, is a few millivolts. The cause of v1's common mode is
-  in the drawn CMFB (Layout of the first integrator, phase lines coupled into the CMFB).
+  the top-plate switches, first suspected, is a few millivolts. The cause of v1's common mode was
+  in the drawn CMFB and is mended there (Layout of the first integrator, phase lines coupled
+  into the CMFB).
 - **SAR load on edges of its own.** The benches drove the SAR's sampling switches from three
   pulse sources with corners at 10, 245, 260 and 489 ns into each clock, four edges that the
   filter does not have. On 20 us of the dcgain bench at tt they cost 6,189 time points against
@@ -257,21 +258,32 @@ schematic simulations at tt unless a corner is named.
   net, so the extracted wiring is 4.5 pF in all (gp 349 fF, v1p 469 fF, cmc 189 fF against the
   25, 40 and 5 fF once estimated). Gain at 50 kHz moved from -3.003 to -2.902 dB at tt with
   ludra_int1 extracted (open: a second row of devices would shorten the channel).
-- **Phase lines coupled into the CMFB (open).** The common-mode loop of OTA1 holds v1's common
-  mode above vcm (Whole filter, summing nodes). Each net's met2 riser runs from its device up to its track, and the tracks of
-  cmc and of the CMFB's refresh plates (rcp, rcn, rop, ron) lie near the top of the channel, so
-  their risers run beside the phi1 and phi2 gate risers of the CMFB switches for about 45 um.
-  Extraction gives 9 fF from cmc to phi1 against 200 fF of sense capacitors, and 4.6 to 5.1 fF
-  from each refresh plate to the phases. While cmc floats in phi2, the 1.8 V fall of phi1 moves
-  it, and the loop restores cmc by moving the output common mode by the coupled charge over the
-  sense capacitance. Tried: the tracks of cmc, vcmb and the refresh plates at the bottom of the
-  channel, beside vcmi. DRC and LVS passed, cmc to phi1 fell to 2.4 fF and each refresh plate
-  to about 1.4 fF a phase, v1's common mode came to 50 and 23 mV above vcm at the ends of phi2
-  and phi1, and vicm_err at tt fell from 87 to 51 mV. dc_gain (0.0034 dB), gain_50k (-2.868 dB)
-  and thd (-89.7 dBc) at tt and pm_ota1 at every corner held. But the selftest runs over the
-  four corners and four samples gave periods_off 1 in sample 4 (one period of 47 clocks), and
-  selftest_periods_mismatch is a met row, so the layout was not changed. What moves the count
-  there is the flip of the comparator's latch (Comparator and clock generator).
+- **Phase lines coupled into the CMFB.** cmc floats for the whole clock, and its met2 risers ran
+  beside the phi1 gate risers of the CMFB switches for about 45 um (9 fF), as those of vcmb did
+  beside phi2 (9 fF). In the wakeup run at tt with ludra_int1 extracted, v1's common mode stood
+  95 mV above vcm at the end of phi2 and vicm_err was 89 mV. Moving the CMFB's tracks to the
+  bottom of the channel gave 51 mV and one off period in selftest sample 4, and was not kept.
+  Fix: a vss riser between every two risers of that switch strip and a vss track under the
+  CMFB's tracks, which leave 0.2 fF from cmc to phi1. Three smaller causes then showed in 35 us
+  of the wakeup deck with the common-mode nodes saved. The spine of rcp lay beside that of gp
+  (12.8 fF), whose common mode steps by about 16 mV between the phases, so the vss spine now lies
+  between them. Putting the CMFB's spines outermost instead set gp beside bqbp and tfbp (20 fF
+  each) and moved gain_50k from -2.906 to -3.110 dB at tt. pref and pcmb had 8 um fingers
+  against 6.4 um on the tail and top sources, and the model's current density differs between
+  the two widths, which put vcmb 4.7 mV below the sink gate (extracted, tt), so pref now has
+  6.4 um fingers and pcmb 5.34 um. The CMFB's switches to cmc and vcmb leave channel charge on
+  cmc and on the refresh plates. In the schematic at ff_hot they held v1's common mode 13.5 and
+  33.0 mV above vcm at the ends of phi1 and phi2 at W = 1 um, and 11.8 and 23.1 mV at 0.42 um,
+  the width they now have in ludra_cmfb. A phi2 stub of 6.5 um (1.2 fF) between two cmc risers
+  gives back the part left on cmc. With all of it v1's common mode is 5.8 mV above vcm at the
+  end of phi1 and 2.5 mV below it at the end of phi2 at tt, and 13.3 and 8.3 mV above it at
+  ff_hot (extracted). The cell grew from 96,093 to 98,975 um2. vicm_err in the wakeup runs:
+
+  | corner | vicm_err (wakeup) | vicm_err (wakeup_late) |
+  |---|---|---|
+  | tt | 7.5 mV | 7.6 mV |
+  | ss_cold | 5.7 mV | 6.4 mV |
+  | ff_hot | 15.2 mV | 15.2 mV |
 
 ## Simulation
 
