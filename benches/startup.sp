@@ -2,7 +2,7 @@ Ludra start-up after a 10 us supply ramp, enabled, with 0.5 V differential at th
 .include benches/frame.spice
 vsup vdd_s 0 pwl(0 0 10u {vdd})
 .include benches/reference.spice
-vclkraw clkraw 0 pulse(0 1 250n 2n 2n 248n 500n)
+bclkraw clkraw 0 v = 0.5 * (1 - tanh(87 * sin(12.566370614359172e6 * (time - 1n))))
 bclk clk_s 0 v = v(vdd_s) * v(clkraw)
 ben en_s 0 v = v(vdd_s)
 vtest test_s 0 0

@@ -160,19 +160,21 @@ xsip bset set2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 p
 xsin bset set2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
 
 * latch, reset first: hold = not (bset or bok), bok = not (hold or enb or nobias)
-* The capacitors tip the latch toward bok low on a supply ramp from zero.
+* The capacitors tip the latch toward bok low on a supply ramp from zero. bok is driven weakly
+* into 0.5 pF, so no time step of up to 20 ns holds a solution in which the latch has flipped:
+* its drivers move at most about 0.22 pC in such a step, against 0.45 pC to cross mid-rail.
 xhop1 ho_1 bset vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; series pull-up widened 2x
 xhop2 hold bok ho_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; series pull-up widened 2x
 xhon1 hold bset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
 xhon2 hold bok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
 xhoc vdd hold sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF to vdd
-xbop1 bo_1 hold vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; series pull-up widened 3x
-xbop2 bo_2 enb bo_1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; series pull-up widened 3x
-xbop3 bok nobias bo_2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; series pull-up widened 3x
-xbon1 bok hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
-xbon2 bok enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
-xbon3 bok nobias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
-xboc bok vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF to vss
+xbop1 bo_1 hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; about 5 uA through three, bok up in 0.1 us
+xbop2 bo_2 enb bo_1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
+xbop3 bok nobias bo_2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; series stack
+xbon1 bok hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; under 12 uA at ff and -40 C
+xbon2 bok enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; under 12 uA
+xbon3 bok nobias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; under 12 uA
+xboc bok vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF to vss
 
 * window references off about 300 ns after bok rises
 * The set flags fail as soon as the references go, so they must outlast the latch's own flip.

@@ -14,9 +14,9 @@ xmgn2 mgx rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 xmgp1 mb mi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
 xmgp2 mb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; clear sets mb
 xmfn1 mi p1b mfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds mi while the gate is shut
-xmfn2 mfn mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+xmfn2 mfn mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, at most about 7 uA
 xmfp1 mi p1 mfp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; holds mi while the gate is shut
-xmfp2 mfp mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xmfp2 mfp mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, at most about 2.5 uA
 
 * slave, open in phi2
 xstn mb p2 si vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
@@ -26,22 +26,22 @@ xsgn2 q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xsgp1 sgx si vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; two in series, 2x
 xsgp2 q rst sgx vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; series pair
 xsfn1 si p2b sfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds si while the gate is shut
-xsfn2 sfn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
+xsfn2 sfn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, at most about 7 uA
 xsfp1 si p2 sfp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; holds si while the gate is shut
-xsfp2 sfp q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; L 0.25 against leakage
+xsfp2 sfp q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, at most about 2.5 uA
 
 * qb buffered, so no load sits on a held node
 xqbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic minimum
 xqbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; twice the NMOS
 
-* ngspice's charge tolerance (chgtol, 10 fC) is about what a bare node of 5 fF swings, so the
-* truncation error of one long step could carry a held node across unseen. With bare nodes every
-* master of the clock generator went to the other state at once within one 0.76 ns step in the
-* non-overlap gap (Design notes, Whole filter). About 50 fF on each held node keeps its swing about
-* nine times the tolerance.
-xcmi mi vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
+* Held nodes. Each held node (mi, si) is held only by its clocked inverter, whose data device is
+* long, so it drives at most about 7 uA, into 200 fF. In a step of up to 20 ns that moves the node
+* by at most 0.7 V, short of mid-rail, so no step across a clock edge has a solution in which the
+* latch has flipped. With strong hold devices and 50 fF, one 3.5 ns step across the fall of phi1
+* carried two held nodes to the other state (Design notes, Simulation).
+xcmi mi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF
 xcmb mb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
-xcsi si vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
+xcsi si vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF
 xcq q vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
 .ends ludra_clkgen_flop
 

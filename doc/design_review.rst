@@ -117,8 +117,10 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
        lengths set by settling (dcgain 85 us, response 100 us, thd 145 us, selftest 439 us);
        the SAR load clocked by the filter's phases; ngspice's KLU solver, taken back once the
        flip-flops were static (R13); no time-step guard, since the comparator's latch got the
-       charge that lets a step follow its regeneration (R14). The whole CI is not yet within
-       45 minutes (README, Run times).
+       charge that lets a step follow its regeneration (R14); a bench clock with rounded 2 ns
+       edges instead of a pulse's corners, which cost 2.7 times the time points, in every
+       whole-filter bench but the test-mode deck, which keeps the pulse (design notes,
+       Simulation). The whole CI is not yet shown within 45 minutes (README, Run times).
      - Each bench prints cpu_s; the README's run-time table and the CI log's wall time.
    * - R13
      - Flip-flops that a long time step, a looser tolerance or KLU could flip raised an unbidden
@@ -126,8 +128,11 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
      - serious
      - Master-slave flip-flops in ludra_clkgen, each latch a transmission gate into a static
        gate, closed by a clocked inverter that is off while the gate is open, so no driver fights
-       another, with 50 fF on each held node; cleared while en or bok is low; trtol 7, ngspice's
-       default. The earlier pass-gate latches flipped at trtol 7 to 10, and the NAND set-reset
+       another; each held node is held only through a long device, at most about 7 uA, into
+       200 fF, so no step of up to 20 ns can carry it across, and the bias latch's bok likewise
+       (at most 11 uA into 0.5 pF); cleared while en or bok is low; trtol 7, ngspice's
+       default. With 50 fF and strong hold devices, one 3.5 ns step flipped two held nodes and a
+       13 ns step the bias latch once the bench clock had no corners. The earlier pass-gate latches flipped at trtol 7 to 10, and the NAND set-reset
        latches that came between them held 42 transistors a flip-flop (design notes,
        Simulation).
      - Every whole-filter run in CI (the posts fail a run whose precharge rises unbidden), with
@@ -153,13 +158,14 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
        (OTA inputs 0.58 V against 0.44 V at tt) or with no reference current at all.
      - serious
      - A bias-valid detector in ludra_bias (bok); the ready count starts when bok rises. The
-       error left is the operating common mode settling below vcmi, not an early release: v1's
-       common mode sits up to 97 mV above vcm, through the coupling of the phase lines into
-       the drawn CMFB, and the second integrator's summing node follows by charge balance
-       (design notes). A layout trial cut it to 51 mV at tt and is not in (design notes).
-     - The wakeup and wakeup_late benches (ibias 5 us after en) print vicm_err_mv; the project
-       rows vicm_release and vicm_release_late (within 30 mV) are not met and stand on the
-       pending list.
+       error left after that was the operating common mode settling below vcmi: v1's common
+       mode sat up to 95 mV above vcm, through the coupling of the phase lines into the drawn
+       CMFB, and the second integrator's summing node followed by charge balance. The CMFB's
+       risers and tracks are now shielded with vss and its switches to cmc and vcmb are 0.42 um
+       wide (design notes, Layout of the first integrator).
+     - The wakeup and wakeup_late benches (ibias 5 us after en) print vicm_err_mv, held by the
+       project rows vicm_release and vicm_release_late within 30 mV at every corner: 7.5, 5.7
+       and 15.2 mV at tt, ss_cold and ff_hot in wakeup runs of the shielded layout.
    * - R16
      - Ideal wire-load capacitors inside the cells to be drawn, refused by LVS and counted twice
        once extracted.

@@ -13,8 +13,10 @@ from . import measure
 from .measure import T_CLOCK
 from .wave import WaveformError, need, read_table
 
-# the output is valid at the end of phi2, 10 ns before clk rises
-PHI2_END = 240e-9
+# The output is read late in phi2, 30 ns before clk rises. The clock's edges are smooth, so a time
+# step of up to 20 ns can end inside the next edge, and a reading interpolated within that step
+# was off by up to 15 mV at 240 ns; at 220 ns the step around the reading lies before the edge.
+PHI2_END = 220e-9
 # the comparator's decision steers the input capacitors in phi1, from 250 to 500 ns
 PHI1_READ = 400e-9
 

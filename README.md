@@ -38,20 +38,29 @@ CMFB. The ideal z-domain response of the unit set (`python3 -m ludra.ideal`): -3
 
 ## Results
 
-Figures from single runs while the design was put together, `signoff sim signoff/ludra.toml
-BENCH --corner C --samples 0`, with ludra_int1 extracted and the rest schematic, hand-written
-clock generator, trtol 7 unless noted:
+Figures of the whole filter on the schematic with ludra_int1 extracted, from one run of
+`signoff sim signoff/ludra.toml dcgain response thd wakeup supply loops startup -j 5`. That run
+held two trials that are not kept: a comparator that acts only in test mode, and a strobe timer
+in ludra_clkgen, which loaded g2 with about 30 fF more than the committed design does. It was
+stopped before its last runs, so the blanks were not simulated in it; the CI log holds every row
+at every corner and sample.
 
-| row | figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| dc_gain | dcgain.gain_db | -0.3 to 0.3 dB | 0.003 (trtol 10) | | |
-| wake_up | wakeup.wake_us | at most 50 us | | | 36.7 |
-| start_up | startup.ready_us | at most 50 us | 27.7 (trtol 10) | 37.2 | |
-| vicm_release (own) | wakeup.vicm_err_mv | at most 30 mV | | | 124.8 (missed) |
-| pm_ota1 | loops.pm1_deg | at least 60 deg | 86.1 | 88.4 | 85.7 |
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| dc_gain | dcgain.gain_db | -0.3 to 0.3 dB | 0.0042 | 0.0013 | 0.0008 | 0.0038 |
+| gain_50k | response.g50k_db | -3.25 to -2.75 dB | -2.905 | -2.923 | -2.949 | -2.898 |
+| thd | thd.thd_dbc | at most -55 dBc | -90.3 | -85.1 | -84.6 | -87.9 |
+| wake_up | wakeup.wake_us | at most 50 us | 36.7 | 32.2 | 31.7 | 31.7 |
+| start_up | startup.ready_us | at most 50 us | 32.2 | 27.7 | 28.2 | |
+| pm_ota1 | loops.pm1_deg | at least 60 deg | 86.0 | 88.4 | 86.5 | 85.7 |
+| pm_ota2 | loops.pm2_deg | at least 60 deg | 89.1 | 91.0 | 89.1 | 87.7 |
+| pm_cmfb1 | loops.pmcm1_deg | at least 60 deg | 85.7 | 84.7 | 86.4 | 85.6 |
+| pm_cmfb2 | loops.pmcm2_deg | at least 60 deg | 90.3 | 92.3 | 90.8 | 89.7 |
+| i_active | supply.iactive_ua | at most 320 uA | 166.5 | | | |
+| i_powerdown | supply.ipd_ua | at most 3 uA | | | | 0.079 |
 
-The whole sign-off in CI runs every row at every corner and sample; its figures are in the CI
-log.
+Over the six mismatch samples at tt the same run gave dc_gain 0.0013 to 0.0057 dB, and over the
+first four gain_50k -2.913 to -2.901 dB.
 
 ## Test mode
 
@@ -95,10 +104,9 @@ row under a channel of met3 tracks, one track a net, and the capacitor array sta
   are ABBA, and the cascodes are interdigitated. The p-side switch strips are mirrored to make the
   n side.
 - signoff/ludra_int1.toml (kind analog) checks it: zero DRC errors in KLayout's deck and in
-  Magic's full rules, and an LVS match in netgen (306 devices and 40 ports). In the run of `.ci/run` in a fresh clone of commit
-  fb7a16e, signoff reported an area of 96,093 um2 (315 by 303 um) and 4,511 fF of
-  extracted wiring (gp 349 fF, v1p 469 fF, cmc 189 fF), and the planted layout fault was caught
-  by LVS.
+  Magic's full rules, and an LVS match in netgen. With the CMFB shielded, `signoff run
+  signoff/ludra_int1.toml` reported an area of 98,975 um2 and 4,639 fF of extracted wiring
+  (96,093 um2 and 4,511 fF before), and the planted layout fault was caught by LVS.
 - Its one row, int1_pm_ota1, runs the loops bench with ludra_int1 extracted and the rest of the
   filter from its schematic. Kind analog signs a row off only on a bench whose every cell is drawn,
   so this row stands on the pending list although it is met at every corner: 86.1 deg at tt,
@@ -126,17 +134,14 @@ go off about 300 ns after bok is set, so the detector adds about 0.3 uA in opera
 
 The wakeup_late bench steps ibias in 5 us after en. Both wake-up benches print the OTA input
 common mode at release against its settled level (vicm_err_mv), held by the project's rows
-vicm_release and vicm_release_late within 30 mV. These rows are not met (87 mV at tt). The
-release itself waits for the references; what is left is the operating point. In the drawn first
-integrator the phase lines couple into the CMFB's floating node cmc (9 fF from phi1, against
-200 fF of sense capacitors), so v1's common mode sits 97 mV above vcm at the end of phi2 and
-35 mV above it at the end of phi1 (the wakeup deck at tt that signoff writes, rerun for 25 us
-with the common-mode nodes saved, ludra_int1 extracted and the rest schematic). The second
-integrator samples v1 in phi2, and by charge balance its summing node settles at
-vcmi + 0.8 (vcm - v1cm), 80 mV below vcmi. The 87 mV is the CI run of commit 3b3955e. Moving the
-CMFB's tracks to the bottom of the routing channel cut the error to 51 mV at tt (`signoff sim
-signoff/ludra.toml wakeup --corner tt` with that layout, extracted), but is not in yet (design
-notes).
+vicm_release and vicm_release_late within 30 mV. In the drawn first integrator the phase lines
+once coupled into the CMFB's floating node cmc (9 fF from phi1), which held v1's common mode
+95 mV above vcm in phi2; the second integrator samples v1 then, and by charge balance its summing
+node settles at vcmi + 0.8 (vcm - v1cm), so vicm_err was 89 mV at tt. The layout now shields the
+CMFB's risers and tracks with vss, and the CMFB's switches to cmc and vcmb are 0.42 um wide
+(design notes). In `signoff sim signoff/ludra.toml wakeup wakeup_late` at tt, ss_cold and ff_hot
+(ludra_int1 extracted, the pulse clock of that time) vicm_err was 7.5, 5.7 and 15.2 mV in wakeup
+and 7.6, 6.4 and 15.2 mV in wakeup_late; ss_hot was not run there.
 
 ## Crossings
 
@@ -194,24 +199,24 @@ plants the faults, and ends with one line; `signoff run signoff/ludra_int1.toml`
 for the drawn first integrator with DRC and LVS. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed stands on the pending list, signoff/pending, which CI
 prints with its reasons. The pending list holds the rows of the Python model and of the judge,
-the drawn integrator's row int1_pm_ota1 (above), vicm_release and vicm_release_late
-(Power-up), and both planted cascode faults, which signoff does not count as caught (below).
+the drawn integrator's row int1_pm_ota1 (above), whose reason begins with 'tool:', and two
+planted cascode faults, which signoff does not count as caught (below).
 
 The specification's limits are in signoff/ludra.limits.toml and signoff/ludra_int1.limits.toml,
 equal copies of the locked files. signoff/ludra.toml lists the cells (ludra_int1 with its layout),
 benches and faults and adds the project's own rows: tg_ron_swing, vicm_release,
-vicm_release_late, selftest_periods and selftest_periods_mismatch. The planted faults are two
+vicm_release_late, selftest_periods and selftest_periods_mismatch. The planted faults are three
 cascode slips in ludra_ota aimed at pm_ota2 and a layout slip that takes the n side's CMFB sense
-from v1p (tests/faults/int1_sense_one_output.patch), caught by LVS. The first cascode slip, both
-folding cascodes 10 um long (tests/faults/ota_cascode_length.patch), no longer brings pm_ota2
-below its limit and stands on the pending list. The second, both folding cascodes ten times
-wider and ten times longer (tests/faults/ota_cascode_area.patch), gave pm_ota2 of 19.8, 21.4
-and 17.6 deg at tt, ss_hot and ff_hot (the second OTA on the schematic, ludra_int1 extracted) in
-the fault run of `.ci/run` on commit bba0641, but at
-ss_cold the second OTA's loop gain no longer reached unity, so that run gave no value, and
-signoff does not count a row with a run that gave no value as a catch. It stands on the pending
-list too. The run of `.ci/run` on commit bba0641 ended SIGNOFF FAIL for that reason alone; the
-pending entry came after it, and CI has not been run again since.
+from v1p (tests/faults/int1_sense_one_output.patch), caught by LVS. The cascode slips reach only
+the second OTA, since the first is simulated from its layout. Both folding cascodes ten times
+wider and six times longer (tests/faults/ota_cascode_wide.patch) gave pm_ota2 of 44.8, 45.9,
+45.9 and 42.9 deg at tt, ss_cold, ss_hot and ff_hot in `signoff sim signoff/ludra.toml loops`
+with the slip applied by hand to a copy. The other two stand on the pending list as misses. Both
+folding cascodes 10 um long (tests/faults/ota_cascode_length.patch) no longer bring pm_ota2
+below its limit. Both ten times wider and ten times longer (tests/faults/ota_cascode_area.patch)
+gave pm_ota2 of 19.8, 21.4 and 17.6 deg at tt, ss_hot and ff_hot in the fault run of `.ci/run`
+on commit bba0641, but at ss_cold the second OTA's loop gain no longer reached unity, so that
+run gave no value, and signoff does not count a row with a run that gave no value as a catch.
 
 ## Two commands
 

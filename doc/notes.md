@@ -21,8 +21,14 @@ schematic simulations at tt unless a corner is named.
   17.6 deg at tt, ss_hot and ff_hot, but at ss_cold the second OTA's loop gain stayed below unity
   (0.022 at 1 kHz), the loops post printed no pm2_deg there, and the fault run of `.ci/run` on
   commit bba0641 counted no catch, so that run ended SIGNOFF FAIL. The case stays in and stands
-  on the pending list; a slip that moves pm_ota2 below 60 deg with every corner still
-  measurable is still to be found.
+  on the pending list.
+- **A planted cascode slip that is caught at every corner.** Both folding cascodes at W 160 um and
+  L 1 um cost the second OTA only about 5 deg at tt (pm_ota2 83.1 deg), and the loops post gave no
+  value at ff_hot; at L 4 um pm_ota2 was 57.9 to 60.9 deg, on the edge of the limit. At W 160 um
+  and L 6 um pm_ota2 is 44.8, 45.9, 45.9 and 42.9 deg at tt, ss_cold, ss_hot and ff_hot, and the
+  loops post gives a value at every corner (`signoff sim signoff/ludra.toml loops` on a copy with
+  the slip applied). It is planted as tests/faults/ota_cascode_wide.patch; the two slips above
+  stay in as listed misses.
 
 ## Bias (ludra_bias)
 
@@ -393,3 +399,49 @@ schematic simulations at tt unless a corner is named.
   clocks). Only the decision was saved in those runs, so which of the comparator's latches was
   carried across (the StrongARM, as in the traced flip under Comparator and clock generator, or
   the SR latch) is not known.
+- **The clock source's corners, for CPU time.** The benches' clock was a 2 ns pulse, whose four
+  corners a clock are breakpoints: at each, ngspice restarts at first order with a short step. In
+  20 us of the dcgain bench at tt, 77% of the 131 time points a clock lay in the 20 ns after the
+  two clock edges. A clock with the same 2 ns edges (10 to 90%), rounded by a tanh
+  (benches/sources.spice), has no corners: 30 us of the same deck took 2,823 accepted time points
+  against 7,560 and 40.6 against 61.9 CPU-seconds. With it, latches flipped in single long steps (the
+  next entries): the bias latch and the flip-flops are mended, and the test-mode deck keeps the
+  pulse, as its comparator is not mended. With the mended
+  latches, dcgain, response and startup at tt gave 0.0040 dB, -2.9073 dB and 27.72 us against
+  0.0036, -2.9061 and 27.74 with the pulse, and the wake-up waveform lay within 0.05 mV of the
+  pulse's (`signoff sim signoff/ludra.toml dcgain response wakeup startup --corner tt`).
+- **A bias latch flipped by one 13 ns step.** With the rounded clock, the wakeup bench at tt traced
+  the precharge coming back at 39.5 us: bok fell from 1.80 to 0.04 V within one step of 13 ns just
+  before a clock edge, with set and reset idle. The NOR gates of the latch can carry the 50 fF on
+  bok across mid-rail in well under a nanosecond, so the discretised circuit had a solution with
+  the latch on either side. Fix: bok is driven weakly (NMOS of L 10, three PMOS of L 2 in series,
+  at most 11 uA at ff and -40 C) into 0.5 pF, so a 20 ns step moves it by at most 0.22 pC against
+  the 0.45 pC to mid-rail.
+- **Flip-flops flipped by one 3.5 ns step.** Next, dcgain at tt traced a precharge at 40.5 us: in
+  one step of 3.5 ns across the fall of phi1, the master of ra and the slave of rb, both holding,
+  went to the other state (mi from 1.80 to 0.23 V, si from 1.80 to 0.22 V). Fix: the data device
+  of each holding clocked inverter is long (NMOS L 16, PMOS L 8; at most 6.8 uA at ff and -40 C
+  with its clock device in series, 3.7 uA at ff_hot), into 200 fF on mi and si, so a 20 ns step
+  moves a held node by at most 0.7 V. clkgen_phases at tt still gives a gap of 6.13 ns, an early
+  lead of 1.27 ns and a ready time of 2.016 us.
+- **Readings interpolated across the next edge.** With no time point forced at the clock edges,
+  the outputs read at 240 ns, 10 ns before clk rises, were interpolated within steps that ended
+  inside the edge, 4 to 15 mV off in single clocks, and the wakeup and startup records never
+  stayed in their 1 mV band. A source of corners at 240 ns, tried first, put no time points
+  there (a pulse whose rise and fall filled its period). Fix: the posts read the outputs at
+  220 ns, where the step around the reading lies before the edge; in the clock traced, the
+  output there was within 0.1 mV of its value at 240 ns.
+- **The StrongARM latch swapped while it waited (open for the test-mode deck).** With the rounded
+  clock, the selftest bench at tt gave periods of 2 to 45 clocks (periods_off 34). Traced: with
+  cclk still high, the decided latch swapped op and on within one step of 3.2 ns across the fall
+  of phi1, and the SR latch behind it followed. Three repairs were tried and none is kept. An
+  output latch set from both sides by the decision and held by weak clocked keepers into 200 fF
+  left the swaps of the StrongARM itself (periods_off 30, 72 and 56 at tt, ss_hot and ff_hot). A
+  strobe ended 60 to 90 ns after it began (a weak NMOS into 0.4 pF) left a quiet decided state
+  inside the strobe, and at ss_hot the latch swapped there in one 13 ns step. A self-timed strobe
+  that reset the latch a few nanoseconds after its decision gave decisions that no longer
+  followed v1 (about half of them right, at up to 139 mV) for a cause not found, with and without
+  a time-step guard at the strobe. The test-mode deck therefore keeps the 2 ns pulse clock, whose
+  corners hold the steps short at the strobe and at the fall of phi1, as in every run before; its
+  runs cost what they did. A comparator whose decided state a long step cannot swap is still to
+  be found.
