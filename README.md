@@ -38,29 +38,27 @@ CMFB. The ideal z-domain response of the unit set (`python3 -m ludra.ideal`): -3
 
 ## Results
 
-Figures of the whole filter on the schematic with ludra_int1 extracted, from one run of
-`signoff sim signoff/ludra.toml dcgain response thd wakeup supply loops startup -j 5`. That run
-held two trials that are not kept: a comparator that acts only in test mode, and a strobe timer
-in ludra_clkgen, which loaded g2 with about 30 fF more than the committed design does. It was
-stopped before its last runs, so the blanks were not simulated in it; the CI log holds every row
-at every corner and sample.
+Figures of the whole filter on the schematic with ludra_int1 extracted, from the run of `.ci/run`
+in a fresh clone of commit bf98a08 (every row at every corner and sample):
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| dc_gain | dcgain.gain_db | -0.3 to 0.3 dB | 0.0042 | 0.0013 | 0.0008 | 0.0038 |
-| gain_50k | response.g50k_db | -3.25 to -2.75 dB | -2.905 | -2.923 | -2.949 | -2.898 |
-| thd | thd.thd_dbc | at most -55 dBc | -90.3 | -85.1 | -84.6 | -87.9 |
-| wake_up | wakeup.wake_us | at most 50 us | 36.7 | 32.2 | 31.7 | 31.7 |
-| start_up | startup.ready_us | at most 50 us | 32.2 | 27.7 | 28.2 | |
-| pm_ota1 | loops.pm1_deg | at least 60 deg | 86.0 | 88.4 | 86.5 | 85.7 |
-| pm_ota2 | loops.pm2_deg | at least 60 deg | 89.1 | 91.0 | 89.1 | 87.7 |
-| pm_cmfb1 | loops.pmcm1_deg | at least 60 deg | 85.7 | 84.7 | 86.4 | 85.6 |
-| pm_cmfb2 | loops.pmcm2_deg | at least 60 deg | 90.3 | 92.3 | 90.8 | 89.7 |
-| i_active | supply.iactive_ua | at most 320 uA | 166.5 | | | |
+| dc_gain | dcgain.gain_db | -0.3 to 0.3 dB | 0.0033 | -0.0049 | 0.0006 | 0.0037 |
+| gain_50k | response.g50k_db | -3.25 to -2.75 dB | -2.910 | -2.933 | -2.954 | -2.902 |
+| thd | thd.thd_dbc | at most -55 dBc | -89.5 | -75.9 | -83.6 | -81.1 |
+| wake_up | wakeup.wake_us | at most 50 us | 31.7 | 34.2 | 31.7 | 31.7 |
+| start_up | startup.ready_us | at most 50 us | 24.7 | 26.7 | 25.2 | 28.7 |
+| pm_ota1 | loops.pm1_deg | at least 60 deg | 86.1 | 87.8 | 86.7 | 85.6 |
+| pm_ota2 | loops.pm2_deg | at least 60 deg | 88.4 | 91.0 | 89.2 | 87.7 |
+| pm_cmfb1 | loops.pmcm1_deg | at least 60 deg | 86.2 | 88.6 | 86.5 | 86.1 |
+| pm_cmfb2 | loops.pmcm2_deg | at least 60 deg | 90.0 | 91.6 | 90.9 | 89.7 |
+| i_active | supply.iactive_ua | at most 320 uA | 164.7 | | | |
 | i_powerdown | supply.ipd_ua | at most 3 uA | | | | 0.079 |
+| vicm_release (own) | wakeup.vicm_err_mv | at most 30 mV | 2.2 | 10.7 | 5.9 | 6.5 |
+| vicm_release_late (own) | wakeup_late.vicm_err_mv | at most 30 mV | 2.8 | 11.8 | 6.0 | 7.5 |
 
-Over the six mismatch samples at tt the same run gave dc_gain 0.0013 to 0.0057 dB, and over the
-first four gain_50k -2.913 to -2.901 dB.
+Over the six mismatch samples at tt the same run gave dc_gain -0.0015 to 0.0065 dB, gain_50k
+-2.925 to -2.906 dB and thd -90.9 to -82.3 dBc.
 
 ## Test mode
 
@@ -68,19 +66,19 @@ The selftest bench raises test at 18 us, after the release at every corner, and 
 prints the period in clocks, fosc_khz, the amplitudes of v1 and v2, and periods_off, the number
 of periods more than one clock from the median, held at 0 by the project's rows selftest_periods
 (every corner) and selftest_periods_mismatch (four samples). The run of `.ci/run` in a fresh
-clone of commit bba0641 (ludra_int1 extracted, the rest schematic, the comparator's latch
-capacitors, no time-step guard) gave:
+clone of commit bf98a08 (ludra_int1 extracted, the rest schematic, the bench's 2 ns pulse clock)
+gave:
 
 | run | period (clocks) | fosc (kHz) | periods off | v1, v2 peak (mV) | CPU s |
 |---|---|---|---|---|---|
-| tt | 46 | 43.48 | 0 | 703, 568 | 1703 |
-| ss_cold | 46 | 43.48 | 0 | 700, 567 | 1745 |
-| ss_hot | 46 | 43.48 | 0 | 696, 565 | 1677 |
-| ff_hot | 46 | 43.48 | 0 | 706, 570 | 1899 |
-| tt, sample 1 | 45 | 44.44 | 0 | 704, 569 | 1696 |
-| tt, sample 2 | 45 | 44.44 | 0 | 703, 569 | 1920 |
-| tt, sample 3 | 45 | 44.44 | 0 | 704, 569 | 1542 |
-| tt, sample 4 | 45 to 46 | 43.96 | 0 | 704, 569 | 1959 |
+| tt | 46 | 43.48 | 0 | 703, 568 | 1645 |
+| ss_cold | 46 | 43.48 | 0 | 701, 567 | 1778 |
+| ss_hot | 46 | 43.48 | 0 | 696, 565 | 1533 |
+| ff_hot | 46 | 43.48 | 0 | 705, 570 | 1849 |
+| tt, sample 1 | 45 | 44.44 | 0 | 704, 569 | 1648 |
+| tt, sample 2 | 45 to 46 | 43.96 | 0 | 703, 569 | 1603 |
+| tt, sample 3 | 46 | 43.48 | 0 | 703, 569 | 1622 |
+| tt, sample 4 | 45 to 46 | 43.96 | 0 | 703, 569 | 1688 |
 
 The ideal loop gives 46 clocks, as every corner now does. Before the comparator's latch nodes
 got their capacitors the count moved from 44 to 46 over the corners and, with a leaner
@@ -199,8 +197,8 @@ plants the faults, and ends with one line; `signoff run signoff/ludra_int1.toml`
 for the drawn first integrator with DRC and LVS. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed stands on the pending list, signoff/pending, which CI
 prints with its reasons. The pending list holds the rows of the Python model and of the judge,
-the drawn integrator's row int1_pm_ota1 (above), whose reason begins with 'tool:', and two
-planted cascode faults, which signoff does not count as caught (below).
+the drawn integrator's row int1_pm_ota1 (above), whose reason begins with 'tool:', and one
+planted cascode fault, which signoff does not count as caught (below).
 
 The specification's limits are in signoff/ludra.limits.toml and signoff/ludra_int1.limits.toml,
 equal copies of the locked files. signoff/ludra.toml lists the cells (ludra_int1 with its layout),
@@ -208,15 +206,17 @@ benches and faults and adds the project's own rows: tg_ron_swing, vicm_release,
 vicm_release_late, selftest_periods and selftest_periods_mismatch. The planted faults are three
 cascode slips in ludra_ota aimed at pm_ota2 and a layout slip that takes the n side's CMFB sense
 from v1p (tests/faults/int1_sense_one_output.patch), caught by LVS. The cascode slips reach only
-the second OTA, since the first is simulated from its layout. Both folding cascodes ten times
-wider and six times longer (tests/faults/ota_cascode_wide.patch) gave pm_ota2 of 44.8, 45.9,
-45.9 and 42.9 deg at tt, ss_cold, ss_hot and ff_hot in `signoff sim signoff/ludra.toml loops`
-with the slip applied by hand to a copy. The other two stand on the pending list as misses. Both
-folding cascodes 10 um long (tests/faults/ota_cascode_length.patch) no longer bring pm_ota2
-below its limit. Both ten times wider and ten times longer (tests/faults/ota_cascode_area.patch)
-gave pm_ota2 of 19.8, 21.4 and 17.6 deg at tt, ss_hot and ff_hot in the fault run of `.ci/run`
-on commit bba0641, but at ss_cold the second OTA's loop gain no longer reached unity, so that
-run gave no value, and signoff does not count a row with a run that gave no value as a catch.
+the second OTA, since the first is simulated from its layout. In the fault run of `.ci/run` on
+commit bf98a08, both folding cascodes ten times wider and ten times longer
+(tests/faults/ota_cascode_area.patch) gave pm_ota2 of 19.8, 20.3, 21.4 and 17.6 deg at tt,
+ss_cold, ss_hot and ff_hot, and ten times wider and six times longer
+(tests/faults/ota_cascode_wide.patch) 44.8, 45.9, 45.9 and 42.7 deg; both are caught. Both
+folding cascodes 10 um long (tests/faults/ota_cascode_length.patch) gave 70.6 to 72.2 deg, no
+catch, and that case stands on the pending list as a miss. In the run of commit bba0641 the
+area slip had given no value at ss_cold, where the second OTA's loop gain stayed below unity;
+which change of bf98a08 moved that was not traced. That run of bf98a08 ended SIGNOFF FAIL for one
+reason: the pending entry of the area slip, which signoff asks to remove once nothing fails
+under it. It is removed.
 
 ## Two commands
 
@@ -232,33 +232,38 @@ Both install the Python packages of requirements.txt first, and `make typical` d
 first. Until the judge exists, `make -j8 typical` exits non-zero for one reason alone: the
 selftest bench prints no pass flag, so the rows selftest_pass and selftest_mismatch have no value.
 Every other bench prints its figures. Each bench writes to its own folder under build/typical/.
-Its wall time was not measured after the changes of the CI run in Run times; its selftest run
-alone takes about 2,100 CPU-seconds at tt (35 minutes on one core), so it does not yet finish
-within 15 minutes. `make signoff` runs both sign-offs as CI does; `.ci/run` is the CI script.
+Its wall time was not measured after the changes of the CI run in Run times. Its selftest run
+at tt took 1,645 CPU-seconds in that CI run (about 27 minutes on one core), so it does not yet
+finish within 15 minutes. `make signoff` runs both sign-offs as CI does; `.ci/run` is the CI script.
 
 ## Run times
 
 Each whole-filter bench prints its simulated time and the CPU time of its run (cpu_s).
 
-| bench | simulated, before | simulated, now | CPU s at tt, before | CPU s at tt, 3b3955e | CPU s at tt, now |
-|---|---|---|---|---|---|
-| dcgain | 100 us | 85 us | 377 to 420 | 272 | 320 |
-| response | | 100 us | | 339 | 373 |
-| thd | | 145 us | | 514 | 453 |
-| wakeup | 80 us | 80 us | 281 | 302 | 278 |
-| startup | 80 us | 80 us | 317 | 256 | 258 |
-| selftest | 500 us | 439 us | 3120 | 2253 | 1703 |
+| bench | simulated | CPU s at tt, 3b3955e | CPU s at tt, bba0641 | CPU s at tt, bf98a08 | CPU s all runs, bba0641 | CPU s all runs, bf98a08 |
+|---|---|---|---|---|---|---|
+| dcgain | 85 us | 272 | 320 | 206 | 2,799 | 1,903 |
+| response | 100 us | 339 | 373 | 241 | 3,448 | 2,220 |
+| thd | 145 us | 514 | 453 | 329 | 4,258 | 3,199 |
+| wakeup | 80 us | 302 | 278 | 152 | 1,143 | 736 |
+| wakeup_late | 80 us | | 203 | 124 | 780 | 561 |
+| startup | 80 us | 256 | 258 | 178 | 1,643 | 856 |
+| supply | | | | 78 | 202 | 145 |
+| loops | AC | | | 21 | 165 | 120 |
+| selftest | 439 us | 2253 | 1703 | 1645 | 14,141 | 13,366 |
 
-Before: the first clock generator (426 transistors), SAR load on its own sources, no KLU, four to
-eight runs sharing the eight cores. 3b3955e: the run of `.ci/run` of that commit, with the
-hand-written clock generator (400 transistors: 190 in its gates and 42 in each of its five
-flip-flops), the SAR load on the filter's phases, KLU, ludra_int1 extracted and the selftest
-bench's time-step guard; 4,382 s (73 minutes) in all, 34,100 CPU-seconds. Now: the run of
-`.ci/run` of commit bba0641, with the 22-transistor flip-flops (300 transistors in the clock
-generator), the comparator's latch capacitors and no time-step guard; 3,721 s (62 minutes) in
-all, 28,600 CPU-seconds, of which the eight selftest runs are 14,100. A single run's CPU time
-moves with what shares the cores (dcgain at tt took more this time), so the totals compare
-better than single runs. CI is still 17 minutes over the 45 that it is to take.
+All columns are runs of `.ci/run` in a fresh clone, eight runs sharing the eight cores. 3b3955e:
+the hand-written clock generator of 400 transistors, the SAR load on the filter's phases, KLU,
+ludra_int1 extracted and the selftest bench's time-step guard; 4,382 s (73 minutes) in all.
+bba0641: the 22-transistor flip-flops (300 transistors in the clock generator), the comparator's
+latch capacitors and no guard; 3,721 s (62 minutes), 28,600 CPU-seconds. bf98a08: the bench
+clock with rounded edges in every whole-filter bench but selftest, and the flip-flops and the
+bias latch held through long devices (design notes, Simulation); 3,059 s (51 minutes), 23,100
+CPU-seconds. The benches other than selftest now take a third less CPU time (9,700 against
+14,500 CPU-seconds), but the eight selftest runs, which keep the pulse clock, still fill all
+eight cores for their first 30 minutes, so CI is 6 minutes over the 45 that it is to take.
+A single run's CPU time moves with what shares the cores, so the totals compare better than
+single runs.
 
 ## Files
 

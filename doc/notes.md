@@ -16,19 +16,19 @@ schematic simulations at tt unless a corner is named.
   0.3 pF. Fix: W = 56 um at L = 1.5 um.
 - **Common mode after precharge.** At ff_hot the precharge switches' charge injection leaves the
   output common mode 9 mV off vcm for a few clocks. Open; within the CMFB's range.
-- **A planted cascode slip that signoff does not count as caught.** Both folding cascodes drawn
+- **A planted cascode slip that signoff did not count as caught.** Both folding cascodes drawn
   at W 160 um and L 10 um (tests/faults/ota_cascode_area.patch) brought pm_ota2 to 19.8, 21.4 and
   17.6 deg at tt, ss_hot and ff_hot, but at ss_cold the second OTA's loop gain stayed below unity
   (0.022 at 1 kHz), the loops post printed no pm2_deg there, and the fault run of `.ci/run` on
-  commit bba0641 counted no catch, so that run ended SIGNOFF FAIL. The case stays in and stands
-  on the pending list.
+  commit bba0641 counted no catch, so that run ended SIGNOFF FAIL. In the fault run of `.ci/run`
+  on commit bf98a08 the same slip gave 20.3 deg at ss_cold as well, and signoff counted the catch;
+  which change of that commit moved the ss_cold loop gain was not traced.
 - **A planted cascode slip that is caught at every corner.** Both folding cascodes at W 160 um and
   L 1 um cost the second OTA only about 5 deg at tt (pm_ota2 83.1 deg), and the loops post gave no
   value at ff_hot; at L 4 um pm_ota2 was 57.9 to 60.9 deg, on the edge of the limit. At W 160 um
   and L 6 um pm_ota2 is 44.8, 45.9, 45.9 and 42.9 deg at tt, ss_cold, ss_hot and ff_hot, and the
   loops post gives a value at every corner (`signoff sim signoff/ludra.toml loops` on a copy with
-  the slip applied). It is planted as tests/faults/ota_cascode_wide.patch; the two slips above
-  stay in as listed misses.
+  the slip applied). It is planted as tests/faults/ota_cascode_wide.patch.
 
 ## Bias (ludra_bias)
 
