@@ -261,7 +261,9 @@ clock with rounded edges in every whole-filter bench but selftest, and the flip-
 bias latch held through long devices (design notes, Simulation); 3,059 s (51 minutes), 23,100
 CPU-seconds. The benches other than selftest now take a third less CPU time (9,700 against
 14,500 CPU-seconds), but the eight selftest runs, which keep the pulse clock, still fill all
-eight cores for their first 30 minutes, so CI is 6 minutes over the 45 that it is to take.
+eight cores for their first 30 minutes. The run of b7d43ba, with the same circuits and the
+pending list as it stands, took 2,978 s (50 minutes), so CI is 5 minutes over the 45 that it is
+to take.
 A single run's CPU time moves with what shares the cores, so the totals compare better than
 single runs.
 

@@ -409,7 +409,9 @@ schematic simulations at tt unless a corner is named.
   pulse, as its comparator is not mended. With the mended
   latches, dcgain, response and startup at tt gave 0.0040 dB, -2.9073 dB and 27.72 us against
   0.0036, -2.9061 and 27.74 with the pulse, and the wake-up waveform lay within 0.05 mV of the
-  pulse's (`signoff sim signoff/ludra.toml dcgain response wakeup startup --corner tt`).
+  pulse's (`signoff sim signoff/ludra.toml` of those benches at tt, their posts rerun by hand on
+  the same records once the reading had moved to 220 ns, as in Readings interpolated across the
+  next edge, below).
 - **A bias latch flipped by one 13 ns step.** With the rounded clock, the wakeup bench at tt traced
   the precharge coming back at 39.5 us: bok fell from 1.80 to 0.04 V within one step of 13 ns just
   before a clock edge, with set and reset idle. The NOR gates of the latch can carry the 50 fF on
@@ -437,7 +439,7 @@ schematic simulations at tt unless a corner is named.
   of phi1, and the SR latch behind it followed. Three repairs were tried and none is kept. An
   output latch set from both sides by the decision and held by weak clocked keepers into 200 fF
   left the swaps of the StrongARM itself (periods_off 30, 72 and 56 at tt, ss_hot and ff_hot). A
-  strobe ended 60 to 90 ns after it began (a weak NMOS into 0.4 pF) left a quiet decided state
+  strobe ended 60 to 120 ns after it began (a weak NMOS into 0.4 pF) left a quiet decided state
   inside the strobe, and at ss_hot the latch swapped there in one 13 ns step. A self-timed strobe
   that reset the latch a few nanoseconds after its decision gave decisions that no longer
   followed v1 (about half of them right, at up to 139 mV) for a cause not found, with and without
