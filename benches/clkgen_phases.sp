@@ -98,7 +98,6 @@ meas tran cclk_n when v(cclk)=$&mid rise=1 td=7u
 * strobe: after phi2 falls, and the time the comparator has before phi1
 meas tran sf2 when v(phi2)=$&lo fall=1 td=8.2u
 meas tran sck when v(cclk)=$&mid rise=1 td=8.2u
-meas tran sckf when v(cclk)=$&mid fall=1 td=8.2u
 meas tran sr1 when v(phi1)=$&lo rise=1 td=8.2u
 
 * supply
@@ -118,7 +117,6 @@ let idd_pd_ua = 1e6*ipd
 let tact_ok = tact_hi gt mid
 let strobe_ns = 1e9*(sck-sf2)
 let decide_ns = 1e9*(sr1-sck)
-let strobe_width_ns = 1e9*(sckf-sck)
 let first_strobe_clocks = (cclk_n-tpd)/500n
 echo "gap_ns = $&gap_ns"
 echo "early_ns = $&early_ns"
@@ -129,7 +127,6 @@ echo "tedge_clocks = $&tedge_clocks"
 echo "tact_ok = $&tact_ok"
 echo "strobe_ns = $&strobe_ns"
 echo "decide_ns = $&decide_ns"
-echo "strobe_width_ns = $&strobe_width_ns"
 echo "first_strobe_clocks = $&first_strobe_clocks"
 echo "idd_ua = $&idd_ua"
 echo "idd_pd_ua = $&idd_pd_ua"

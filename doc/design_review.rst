@@ -132,9 +132,9 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
        200 fF, so no step of up to 20 ns can carry it across, and the bias latch's bok likewise
        (at most 11 uA into 0.5 pF); cleared while en or bok is low; trtol 7, ngspice's
        default. With 50 fF and strong hold devices, one 3.5 ns step flipped two held nodes and a
-       13 ns step the bias latch once the bench clock had no corners. The earlier pass-gate latches flipped at trtol 7 to 10, and the NAND set-reset
-       latches that came between them held 42 transistors a flip-flop (design notes,
-       Simulation).
+       13 ns step the bias latch once the bench clock had no corners. The earlier pass-gate
+       latches flipped at trtol 7 to 10, and the NAND set-reset latches that came between them
+       held 42 transistors a flip-flop (design notes, Simulation).
      - Every whole-filter run in CI (the posts fail a run whose precharge rises unbidden), with
        KLU; start_up is met at every corner. Outside CI, startup and selftest at ss_cold with
        reltol 3e-3 and trtol 20, with a trial flip-flop or a trial layout (design notes,
@@ -164,8 +164,8 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
        risers and tracks are now shielded with vss and its switches to cmc and vcmb are 0.42 um
        wide (design notes, Layout of the first integrator).
      - The wakeup and wakeup_late benches (ibias 5 us after en) print vicm_err_mv, held by the
-       project rows vicm_release and vicm_release_late within 30 mV at every corner: 7.5, 5.7
-       and 15.2 mV at tt, ss_cold and ff_hot in wakeup runs of the shielded layout.
+       project rows vicm_release and vicm_release_late within 30 mV at every corner: 2.2 to
+       11.8 mV over both benches and the four corners in the run of `.ci/run` of b7d43ba.
    * - R16
      - Ideal wire-load capacitors inside the cells to be drawn, refused by LVS and counted twice
        once extracted.

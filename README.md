@@ -139,7 +139,8 @@ node settles at vcmi + 0.8 (vcm - v1cm), so vicm_err was 89 mV at tt. The layout
 CMFB's risers and tracks with vss, and the CMFB's switches to cmc and vcmb are 0.42 um wide
 (design notes). In `signoff sim signoff/ludra.toml wakeup wakeup_late` at tt, ss_cold and ff_hot
 (ludra_int1 extracted, the pulse clock of that time) vicm_err was 7.5, 5.7 and 15.2 mV in wakeup
-and 7.6, 6.4 and 15.2 mV in wakeup_late; ss_hot was not run there.
+and 7.6, 6.4 and 15.2 mV in wakeup_late; ss_hot was not run there. The CI run in Results, with
+the rounded bench clock, gives 2.2 to 11.8 mV at all four corners.
 
 ## Crossings
 
