@@ -3,9 +3,10 @@ Design review of the Ludra plan: the project's table
 
 The findings R1 to R11 come from the review of the plan that was made before any circuit was
 drawn; the cases S1 and S2 come from a second review of the plan; R12 to R21 come from the review
-of the first build and of the plan for drawing the first integrator. For each: what fails, how bad it
-is, what was done, and which bench, row or test covers it now. Where the covering part is not built
-yet, the table says so, and the part stands on the pending list (signoff/pending).
+of the first build and of the plan for drawing the first integrator, and R22 to R26 from the
+review of the drawn first integrator. For each: what fails, how bad it is, what was done, and
+which bench, row or test covers it now. Where the covering part is not built yet, the table says
+so, and the part stands on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -74,9 +75,10 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
        the switches saw first. The strobe falls at the end of phi2 only once the enable sen has
        seen a whole phi2 of the test (design notes).
      - Block benches comp_decision (0.5 mV decided in 12.4 ns at ss_cold with the latch
-       capacitors, against about 240 ns of phi1) and clkgen_phases (gap 18.8 ns at ss_cold with
-       the first clock generator), run by make, not by CI, as no row uses them. The selftest
-       bench runs in CI and gives the ideal loop's 46 clocks at every corner (R14).
+       capacitors, against about 240 ns of phi1) and clkgen_phases (gap 8.89 ns at ss_cold with
+       the hand-written clock generator), from `make crossings` on commit 3363e08, run by make,
+       not by CI, as no row uses them. The selftest bench runs in CI and gives the ideal loop's
+       46 clocks at every corner (R14).
    * - R9
      - The judge could wrap its count and never end without oscillation.
      - minor
@@ -120,7 +122,8 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
        charge that lets a step follow its regeneration (R14); a bench clock with rounded 2 ns
        edges instead of a pulse's corners, which cost 2.7 times the time points, in every
        whole-filter bench but the test-mode deck, which keeps the pulse (design notes,
-       Simulation). The whole CI is not yet shown within 45 minutes (README, Run times).
+       Simulation). Three attempts to bring the test-mode deck to half its CPU time failed
+       (R23). The whole CI is not yet shown within 45 minutes (README, Run times).
      - Each bench prints cpu_s; the README's run-time table and the CI log's wall time.
    * - R13
      - Flip-flops that a long time step, a looser tolerance or KLU could flip raised an unbidden
@@ -177,8 +180,11 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
    * - R17
      - The planted OTA fault goes blind once ludra_int1 is simulated from its layout.
      - minor
-     - The cascode slip now lengthens both folding cascodes and is aimed at pm_ota2 (57.2 deg at
-       tt with it, from 87.6).
+     - Three cascode slips in ludra_ota aimed at pm_ota2, which the second OTA, simulated from its
+       schematic, carries. In the fault run of `.ci/run` on commit 35c63dc at tt: both folding
+       cascodes ten times wider and longer gave 19.8 deg, ten times wider and six times longer
+       44.8 deg, both caught; both 10 um long gave 70.6 deg against 88.4 without, not
+       caught, and that case stands on the pending list as a miss.
      - The faults check of signoff/ludra.toml. The model's own fault comes with the model
        (pending).
    * - R18
@@ -206,3 +212,57 @@ yet, the table says so, and the part stands on the pending list (signoff/pending
      - Block benches at ss_cold, at ff with 125 C and 1.62 V, and with the passives against the
        transistors (crossings/ludra_crossings.toml, `make crossings`), outside CI.
      - The crossings table in the README, with its run.
+   * - R22
+     - The drawn integrator's row int1_pm_ota1 stood open on a reason that named a fault of
+       signoff, but signoff works as its rules say: a row of kind analog is signed off only on a
+       bench whose every listed cell is drawn, and the loops bench held the bias, the comparator
+       and the second integrator from their schematics.
+     - serious
+     - A loop bench of ludra_int1 alone (benches/int1_loops.sp): the second integrator's sampling
+       switches and Ca and the comparator's input pair are kit devices in the deck, and the bias
+       lines and references are sources behind the impedances that ludra_bias shows at its pins.
+       The configuration lists ludra_int1 alone and names the leaves' files in its schematic
+       list. The 'tool:' row is off the pending list (design notes, Layout of the first
+       integrator).
+     - Row int1_pm_ota1 (loops.pm1_deg) of signoff/ludra_int1.toml, judged on the extraction at
+       the four corners: 86.1, 87.8, 86.8 and 85.6 deg at tt, ss_cold, ss_hot and ff_hot in
+       `signoff run signoff/ludra_int1.toml` on commit 3363e08 (SIGNOFF PASS). The whole-filter
+       loops bench keeps pm_ota1 in signoff/ludra.toml: 86.1 deg at tt in the CI run of
+       35c63dc, against 86.1 from int1_loops in the same run.
+   * - R23
+     - The test-mode deck is most of the simulation cost: the eight selftest runs took 13,366 of
+       23,100 CPU-seconds of a CI run, and the selftest run at tt is the whole wall time of the
+       README's main command.
+     - serious
+     - Not repaired: three attempts at the selftest run at tt in half the CPU time, tolerances
+       unchanged, failed (design notes, Simulation, the test-mode run at half its CPU time); the
+       best correct one took 4,356 CPU-seconds against 4,258 for today's deck beside it. The
+       test-mode deck keeps today's comparator and the pulse clock.
+     - The run-time table and the main command's wall time in the README; selftest_periods and
+       selftest_periods_mismatch hold periods_off at 0 at every corner and sample.
+   * - R24
+     - Figures that disagreed between documents: the cascode-length fault's pm_ota2 in this table
+       against the pending list and the README, and the main command's wall time given as not
+       measured.
+     - minor
+     - One figure each, from the latest run that made it: R17 above and the pending list give
+       the fault run of 35c63dc; the README gives the main command's wall time from a fresh clone
+       of 35c63dc with an empty HOME.
+     - This table, the pending list and the README, each figure naming its run.
+   * - R25
+     - Two crossing rows described cells that no longer exist: clkgen_phases and comp_decision
+       had not been rerun after the clock generator was rewritten and the comparator got its
+       latch capacitors.
+     - minor
+     - `make crossings` rerun on commit 3363e08 and the whole crossings table replaced: gap 8.89
+       ns at ss_cold, test entry right at every crossing, 0.5 mV decided in at most 12.4 ns.
+     - The crossings table in the README, with its run.
+   * - R26
+     - The extraction moved the response: gain_50k went from -3.003 dB (schematic) to -2.910 dB
+       at tt, and from -3.012 to -2.902 dB at the worst corner, so 0.1 dB of the 0.25 dB
+       allowance went to wiring. The long side-by-side tracks of the routing channel are the
+       first suspect.
+     - minor
+     - Not repaired: the figure is within its limit, and the layout is to be redrawn when the
+       whole filter is drawn (README, The drawn first integrator, left open).
+     - Row gain_50k at every corner with ludra_int1 extracted (README, Results).

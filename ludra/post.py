@@ -115,10 +115,10 @@ def worst_margin(margins):
     return min(margins)
 
 
-def loops(folder):
+def loops(folder, otas=(1, 2)):
     """Phase margins of each OTA's differential and common-mode loop, the worst over both phases."""
     names = {"dm": "pm", "cm": "pmcm"}
-    for k in (1, 2):
+    for k in otas:
         for mode, figure in names.items():
             margins = []
             for phase in (1, 2):
@@ -132,6 +132,11 @@ def loops(folder):
                 out(f"f{mode}{k}_phi{phase}_mhz", crossing * 1e-6, 4)
                 margins.append(margin)
             out(f"{figure}{k}_deg", worst_margin(margins), 4)
+
+
+def int1_loops(folder):
+    """The loop bench of the drawn first integrator alone, which measures OTA1 only."""
+    loops(folder, otas=(1,))
 
 
 def edge_time(t, signal, level, rising, after):
@@ -216,8 +221,8 @@ def times(table):
     """Benches that print their own figures and only need their run times read."""
 
 
-BENCHES = {"times": times, "loops": loops, "dcgain": dcgain, "response": response, "thd": thd, "wakeup": wakeup,
-           "wakeup_late": wakeup,
+BENCHES = {"times": times, "loops": loops, "int1_loops": int1_loops, "dcgain": dcgain, "response": response,
+           "thd": thd, "wakeup": wakeup, "wakeup_late": wakeup,
            "startup": startup, "selftest": selftest}
 
 
@@ -229,8 +234,8 @@ def main(argv=None):
     bench = argv[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if bench == "loops":
-            loops(folder)
+        if bench in ("loops", "int1_loops"):
+            BENCHES[bench](folder)
         elif bench != "times":
             BENCHES[bench](read_table(folder / f"{bench}.txt"))
         cpu_times(folder)

@@ -247,6 +247,32 @@ def test_middlebrook_recovers_return_ratio():
     assert np.allclose(measure.loop_gain(tv, ti), k * z_load / (z_load + z_out))
 
 
+def write_loop_files(folder, k, loop):
+    f = np.logspace(3, 9, 121)
+    z_ratio = 0.2
+    ratios = {"v": loop(f) + z_ratio, "i": (loop(f) + 1) / z_ratio}
+    for phase in (1, 2):
+        for mode in ("dm", "cm"):
+            for injection, ratio in ratios.items():
+                rows = "\n".join(f"{x:.10e} {r.real:.10e} {r.imag:.10e}" for x, r in zip(f, ratio))
+                (folder / f"loops_{phase}_{k}_{mode}_{injection}.txt").write_text(f"frequency re im\n{rows}\n")
+
+
+def test_int1_loops_reads_the_first_ota_alone(tmp_path, capsys):
+    write_loop_files(tmp_path, 1, two_pole_loop)
+    post.int1_loops(tmp_path)
+    values = figures(capsys)
+    assert values["pm1_deg"] == pytest.approx(values["pm1_phi1_deg"])
+    assert "pmcm1_deg" in values
+    assert not any(name.startswith(("pm2", "pmcm2")) for name in values)
+
+
+def test_loops_still_needs_both_otas(tmp_path):
+    write_loop_files(tmp_path, 1, two_pole_loop)
+    with pytest.raises(WaveformError, match="no such waveform file"):
+        post.loops(tmp_path)
+
+
 # worst of two values is taken either way round
 
 @pytest.mark.parametrize("first, second", [(55.0, 72.0), (72.0, 55.0)])

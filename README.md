@@ -39,7 +39,8 @@ CMFB. The ideal z-domain response of the unit set (`python3 -m ludra.ideal`): -3
 ## Results
 
 Figures of the whole filter on the schematic with ludra_int1 extracted, from the run of `.ci/run`
-in a fresh clone of commit bf98a08 (every row at every corner and sample):
+in a fresh clone of commit 35c63dc (every row at every corner and sample; the run of bf98a08, with
+the same whole-filter circuits, gave the same figures):
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -66,24 +67,30 @@ The selftest bench raises test at 18 us, after the release at every corner, and 
 prints the period in clocks, fosc_khz, the amplitudes of v1 and v2, and periods_off, the number
 of periods more than one clock from the median, held at 0 by the project's rows selftest_periods
 (every corner) and selftest_periods_mismatch (four samples). The run of `.ci/run` in a fresh
-clone of commit bf98a08 (ludra_int1 extracted, the rest schematic, the bench's 2 ns pulse clock)
+clone of commit 35c63dc (ludra_int1 extracted, the rest schematic, the bench's 2 ns pulse clock)
 gave:
 
 | run | period (clocks) | fosc (kHz) | periods off | v1, v2 peak (mV) | CPU s |
 |---|---|---|---|---|---|
-| tt | 46 | 43.48 | 0 | 703, 568 | 1645 |
-| ss_cold | 46 | 43.48 | 0 | 701, 567 | 1778 |
-| ss_hot | 46 | 43.48 | 0 | 696, 565 | 1533 |
-| ff_hot | 46 | 43.48 | 0 | 705, 570 | 1849 |
-| tt, sample 1 | 45 | 44.44 | 0 | 704, 569 | 1648 |
-| tt, sample 2 | 45 to 46 | 43.96 | 0 | 703, 569 | 1603 |
-| tt, sample 3 | 46 | 43.48 | 0 | 703, 569 | 1622 |
-| tt, sample 4 | 45 to 46 | 43.96 | 0 | 703, 569 | 1688 |
+| tt | 46 | 43.48 | 0 | 703, 568 | 2,199 |
+| ss_cold | 46 | 43.48 | 0 | 701, 567 | 2,288 |
+| ss_hot | 46 | 43.48 | 0 | 696, 565 | 2,156 |
+| ff_hot | 46 | 43.48 | 0 | 705, 570 | 2,456 |
+| tt, sample 1 | 45 | 44.44 | 0 | 704, 569 | 2,333 |
+| tt, sample 2 | 45 to 46 | 43.96 | 0 | 703, 569 | 2,300 |
+| tt, sample 3 | 46 | 43.48 | 0 | 703, 569 | 2,191 |
+| tt, sample 4 | 45 to 46 | 43.96 | 0 | 703, 569 | 2,251 |
 
 The ideal loop gives 46 clocks, as every corner now does. Before the comparator's latch nodes
 got their capacitors the count moved from 44 to 46 over the corners and, with a leaner
 flip-flop or a layout trial, some samples had periods two clocks off the median: the latch
 decided within time steps far longer than its regeneration (design notes).
+
+The selftest run is the longest of all: at tt it is the whole wall time of the main command. It
+keeps the pulse clock, because with the rounded clock of the other benches a long time step can
+swap the StrongARM's decided state. Three attempts to bring it to half its CPU time at tt, with the
+tolerances unchanged, failed, and the deck is unchanged: the best correct candidate cost 2% more
+than today's deck (Run times; design notes, Simulation, the test-mode run at half its CPU time).
 
 ## The drawn first integrator
 
@@ -105,10 +112,17 @@ row under a channel of met3 tracks, one track a net, and the capacitor array sta
   Magic's full rules, and an LVS match in netgen. With the CMFB shielded, `signoff run
   signoff/ludra_int1.toml` reported an area of 98,975 um2 and 4,639 fF of extracted wiring
   (96,093 um2 and 4,511 fF before), and the planted layout fault was caught by LVS.
-- Its one row, int1_pm_ota1, runs the loops bench with ludra_int1 extracted and the rest of the
-  filter from its schematic. Kind analog signs a row off only on a bench whose every cell is drawn,
-  so this row stands on the pending list although it is met at every corner: 86.1 deg at tt,
-  88.4 at ss_cold, 86.7 at ss_hot and 85.7 at ff_hot (extracted, same run), against at least 60.
+- Its one row, int1_pm_ota1, runs benches/int1_loops.sp, a loop bench of the extracted
+  integrator alone. The second integrator's sampling switches and Ca and the comparator's input
+  pair are kit devices in the deck, and the bias lines and references are sources behind the
+  impedances that ludra_bias shows at its pins, so signoff judges the row on the extraction. It
+  gave 86.1 deg at tt, 87.8 at ss_cold, 86.8 at ss_hot and 85.6 at ff_hot, against at least 60,
+  in the CI run of 35c63dc (extraction); in the same run the whole-filter loops bench, with
+  ludra_int1 extracted and the rest schematic, gave the same 86.1 deg at tt.
+- Left open: the extraction moved gain_50k from -3.003 dB (schematic) to -2.910 dB at tt, and
+  from -3.012 to -2.902 dB at the worst corner, so 0.1 dB of the 0.25 dB allowance goes to
+  wiring. The long side-by-side tracks of the routing channel are the first suspect. It is not
+  repaired, as it is within the limit; it is to be taken up when the whole filter is drawn.
 
 ## Power-up
 
@@ -159,36 +173,40 @@ put vcmi highest).
 | ss_passives_low | ss | low | 1.62 V | -40 C |
 | ff_passives_high | ff | high | 1.62 V | 125 C |
 
-The table comes from one run of `make crossings`, schematic, made with the first (generated)
-clock generator and the bias block as it is today. The clkgen_phases and comp_decision rows were
-not run again with the hand-written clock generator, so those two rows describe the earlier cell.
+The table comes from one run of `make crossings` on commit 3363e08 (schematic, every block as it
+is today, the hand-written clock generator and the comparator with its latch capacitors).
 
 | row | limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
 | ota_pm (ota_ac.pm_deg) | at least 60 deg | 85.5 | 85.1 | 85.5 | 85.1 |
 | tg_ron_swing (tg_ron.ron_max_kohm) | at most 10 kohm | 2.71 | 0.90 | 2.71 | 0.90 |
-| clk_nonoverlap (clkgen_phases.gap_ns), earlier cell | at least 0 ns | 18.8 | 9.6 | 15.2 | 11.9 |
-| clk_test_entry (clkgen_phases.tact_ok), earlier cell | 1 | 1 | 1 | 1 | 1 |
+| clk_nonoverlap (clkgen_phases.gap_ns) | at least 0 ns | 8.89 | 7.23 | 8.89 | 7.23 |
+| clk_test_entry (clkgen_phases.tact_ok) | 1 | 1 | 1 | 1 | 1 |
 | ota_ugf (ota_ac.ugf_mhz) | | 14.3 | 9.9 | 14.3 | 9.9 |
 | ota_gain (ota_ac.dc_gain_db) | | 69.6 | 68.7 | 69.6 | 68.7 |
 | ota_gain_swing (ota_ac.gain_swing_db) | | 68.9 | 66.5 | 68.9 | 66.5 |
-| cmfb_vocm (cmfb_tran.vocm_mv) | | -0.95 | 7.08 | -0.31 | 6.04 |
-| ota_wake (ota_wake.wake_ns) | | 209 | 161 | 198 | 167 |
-| bias_valid (bias_wake.bok_ns) | | 1440 | 1285 | 1209 | 1322 |
-| bias_idd (bias_wake.idd_ua) | | 37.3 | 39.8 | 37.8 | 39.3 |
-| bias_ipd (bias_wake.idd_pd_ua) | | 0.00007 | 0.037 | 0.00007 | 0.036 |
+| cmfb_vocm (cmfb_tran.vocm_mv) | | -2.00 | 4.48 | -1.75 | 4.13 |
+| ota_wake (ota_wake.wake_ns) | | 208 | 160 | 197 | 167 |
+| bias_wake (bias_wake.wake_ns) | | 2173 | 1874 | 1799 | 1999 |
+| bias_valid (bias_wake.bok_ns) | | 1697 | 1428 | 1414 | 1509 |
+| bias_idd (bias_wake.idd_ua) | | 38.4 | 39.8 | 37.8 | 39.4 |
+| bias_ipd (bias_wake.idd_pd_ua) | | 0.00007 | 0.037 | 0.00007 | 0.037 |
 | bias_vcmi (bias_wake.vcmi_v) | | 0.444 | 0.424 | 0.387 | 0.492 |
 | swn_ron (swn_ron.ron_kohm) | | 1.61 | 1.04 | 1.61 | 1.04 |
 | cap_unit (caps.unit_ff) | | 57.9 | 42.8 | 42.8 | 57.9 |
-| comp_decision (comp_decision.tdec05_ns), earlier cell | | 2.12 | 1.31 | 2.12 | 1.31 |
-| clk_early (clkgen_phases.early_ns), earlier cell | | 6.34 | 3.21 | 5.10 | 3.98 |
+| comp_decision (comp_decision.tdec05_ns) | | 12.4 | 4.23 | 10.0 | 5.11 |
+| comp_kick (comp_decision.kick_mv) | | 3.82 | 5.30 | 3.93 | 5.16 |
+| clk_early (clkgen_phases.early_ns) | | 1.83 | 1.48 | 1.83 | 1.48 |
+| clk_ready (clkgen_phases.ready_us) | | 2.03 | 2.02 | 2.03 | 2.02 |
 
-Every block worked at every crossing and met every bounded row. ota_ac, tg_ron and swn_ron hold
-no kit resistor or capacitor, nor did the earlier comparator, so the passives do not move them;
-the comparator now holds two MIM capacitors on its latch nodes, and its row was not rerun. The
-one figure that the passives move far is vcmi, from 0.387 V (ss, low resistors) to 0.492 V (ff, high
-resistors), because vcmi is vdd/8 plus a current into a poly resistor. The whole-filter benches
-were not run at the crossings.
+Every block worked at every crossing and met every bounded row. The comparator decides 0.5 mV
+within 12.4 ns at the slowest crossing, against about 240 ns of phi1, and the phases never
+overlap. The two slow columns, and the two fast ones, differ only in the passives. vcmi moves
+most, from 0.387 V (ss, low resistors) to 0.492 V (ff, high resistors), because vcmi is vdd/8 plus
+a current into a poly resistor; the bias start-up moves by up to 17% (2,173 against 1,799 ns),
+and the comparator's decision time from 10.0 to 12.4 ns through the MIM capacitors on its latch
+nodes. The OTA, the switches and the clock generator do not move. The whole-filter benches were
+not run at the crossings.
 
 ## Sign-off
 
@@ -198,26 +216,25 @@ plants the faults, and ends with one line; `signoff run signoff/ludra_int1.toml`
 for the drawn first integrator with DRC and LVS. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed stands on the pending list, signoff/pending, which CI
 prints with its reasons. The pending list holds the rows of the Python model and of the judge,
-the drawn integrator's row int1_pm_ota1 (above), whose reason begins with 'tool:', and one
-planted cascode fault, which signoff does not count as caught (below).
+and one planted cascode fault, which signoff does not count as caught (below).
 
 The specification's limits are in signoff/ludra.limits.toml and signoff/ludra_int1.limits.toml,
 equal copies of the locked files. signoff/ludra.toml lists the cells (ludra_int1 with its layout),
-benches and faults and adds the project's own rows: tg_ron_swing, vicm_release,
-vicm_release_late, selftest_periods and selftest_periods_mismatch. The planted faults are three
-cascode slips in ludra_ota aimed at pm_ota2 and a layout slip that takes the n side's CMFB sense
-from v1p (tests/faults/int1_sense_one_output.patch), caught by LVS. The cascode slips reach only
-the second OTA, since the first is simulated from its layout. In the fault run of `.ci/run` on
-commit bf98a08, both folding cascodes ten times wider and ten times longer
-(tests/faults/ota_cascode_area.patch) gave pm_ota2 of 19.8, 20.3, 21.4 and 17.6 deg at tt,
+benches and faults and adds the project's own rows: tg_ron_swing, vicm_release, vicm_release_late,
+selftest_periods and selftest_periods_mismatch. The planted faults are three cascode slips in
+ludra_ota aimed at pm_ota2 and a layout slip that takes the n side's CMFB sense from v1p
+(tests/faults/int1_sense_one_output.patch), caught by LVS. The cascode slips reach only the second
+OTA, since the first is simulated from its layout. In the fault run of `.ci/run` on commit 35c63dc
+(ludra_int1 extracted, the rest schematic), both folding cascodes ten times wider and ten times
+longer (tests/faults/ota_cascode_area.patch) gave pm_ota2 of 19.8, 20.3, 21.4 and 17.6 deg at tt,
 ss_cold, ss_hot and ff_hot, and ten times wider and six times longer
-(tests/faults/ota_cascode_wide.patch) 44.8, 45.9, 45.9 and 42.7 deg; both are caught. Both
-folding cascodes 10 um long (tests/faults/ota_cascode_length.patch) gave 70.6 to 72.2 deg, no
-catch, and that case stands on the pending list as a miss. In the run of commit bba0641 the
-area slip had given no value at ss_cold, where the second OTA's loop gain stayed below unity;
-which change of bf98a08 moved that was not traced. That run of bf98a08 ended SIGNOFF FAIL for one
-reason: the pending entry of the area slip, which signoff asks to remove once nothing fails
-under it. It is removed.
+(tests/faults/ota_cascode_wide.patch) 44.8, 45.9, 45.9 and 42.7 deg; both are caught. Both folding
+cascodes 10 um long (tests/faults/ota_cascode_length.patch) gave 70.6, 72.2, 72.1 and 70.7 deg
+against 88.4, 91.0, 89.2 and 87.7 without the slip, no catch, and that case stands on the pending
+list as a miss. In the run of commit bba0641 the area slip had given no value at ss_cold, where
+the second OTA's loop gain stayed below unity; which change of bf98a08 moved that was not traced.
+The run of 35c63dc ended SIGNOFF PASS for ludra_int1 and SIGNOFF OPEN for the whole filter, with
+nothing failed outside the pending list.
 
 ## Two commands
 
@@ -232,39 +249,52 @@ make test            # the measurement code's tests
 Both install the Python packages of requirements.txt first, and `make typical` draws ludra_int1
 first. Until the judge exists, `make -j8 typical` exits non-zero for one reason alone: the
 selftest bench prints no pass flag, so the rows selftest_pass and selftest_mismatch have no value.
-Every other bench prints its figures. Each bench writes to its own folder under build/typical/.
-Its wall time was not measured after the changes of the CI run in Run times. Its selftest run
-at tt took 1,645 CPU-seconds in that CI run (about 27 minutes on one core), so it does not yet
-finish within 15 minutes. `make signoff` runs both sign-offs as CI does; `.ci/run` is the CI script.
+Every other bench prints its figures. Each bench writes to its own folder under build/typical/. In
+a fresh clone of commit 35c63dc with an empty HOME, on a machine of 8 cores, `make -j8 typical`
+(ludra_int1 extracted, the rest schematic) took 2,117 s (35 minutes) and exited with 2 for that
+reason. The eight other benches were done within 6 minutes (thd, the longest, 355 CPU-seconds);
+the selftest run took 2,077 CPU-seconds, all on one core, with 46 clocks in all 17 periods and
+periods_off 0. So the main command does not finish within 15 minutes, and will not while the
+test-mode deck costs what it does (Test mode). `make signoff` runs both sign-offs as CI does;
+`.ci/run` is the CI script.
 
 ## Run times
 
 Each whole-filter bench prints its simulated time and the CPU time of its run (cpu_s).
 
-| bench | simulated | CPU s at tt, 3b3955e | CPU s at tt, bba0641 | CPU s at tt, bf98a08 | CPU s all runs, bba0641 | CPU s all runs, bf98a08 |
-|---|---|---|---|---|---|---|
-| dcgain | 85 us | 272 | 320 | 206 | 2,799 | 1,903 |
-| response | 100 us | 339 | 373 | 241 | 3,448 | 2,220 |
-| thd | 145 us | 514 | 453 | 329 | 4,258 | 3,199 |
-| wakeup | 80 us | 302 | 278 | 152 | 1,143 | 736 |
-| wakeup_late | 80 us | | 203 | 124 | 780 | 561 |
-| startup | 80 us | 256 | 258 | 178 | 1,643 | 856 |
-| supply | | | | 78 | 202 | 145 |
-| loops | AC | | | 21 | 165 | 120 |
-| selftest | 439 us | 2253 | 1703 | 1645 | 14,141 | 13,366 |
+| bench | simulated | CPU s at tt, bf98a08 | CPU s at tt, 35c63dc | CPU s all runs, bf98a08 | CPU s all runs, 35c63dc |
+|---|---|---|---|---|---|
+| dcgain | 85 us | 206 | 229 | 1,903 | 2,224 |
+| response | 100 us | 241 | 203 | 2,220 | 2,301 |
+| thd | 145 us | 329 | 372 | 3,199 | 3,493 |
+| wakeup | 80 us | 152 | 138 | 736 | 698 |
+| wakeup_late | 80 us | 124 | 139 | 561 | 687 |
+| startup | 80 us | 178 | 175 | 856 | 800 |
+| supply | | 78 | 71 | 145 | 148 |
+| loops | AC | 21 | 20 | 120 | 131 |
+| selftest | 439 us | 1,645 | 2,199 | 13,366 | 18,174 |
 
-All columns are runs of `.ci/run` in a fresh clone, eight runs sharing the eight cores. 3b3955e:
-the hand-written clock generator of 400 transistors, the SAR load on the filter's phases, KLU,
-ludra_int1 extracted and the selftest bench's time-step guard; 4,382 s (73 minutes) in all.
-bba0641: the 22-transistor flip-flops (300 transistors in the clock generator), the comparator's
-latch capacitors and no guard; 3,721 s (62 minutes), 28,600 CPU-seconds. bf98a08: the bench
-clock with rounded edges in every whole-filter bench but selftest, and the flip-flops and the
-bias latch held through long devices (design notes, Simulation); 3,059 s (51 minutes), 23,100
-CPU-seconds. The benches other than selftest now take a third less CPU time (9,700 against
-14,500 CPU-seconds), but the eight selftest runs, which keep the pulse clock, still fill all
-eight cores for their first 30 minutes. The run of b7d43ba, with the same circuits and the
-pending list as it stands, took 2,978 s (50 minutes), so CI is 5 minutes over the 45 that it is
-to take.
+Both columns are runs of `.ci/run` in a fresh clone, eight runs sharing the eight cores, with the
+same whole-filter circuits and decks: every figure of the two runs is the same. bf98a08 took
+3,059 s (51 minutes) and 23,100 CPU-seconds, and the run of b7d43ba, with the same circuits,
+2,978 s (50 minutes). 35c63dc, which adds the drawn integrator's own loop bench (four AC runs of
+about 20 CPU-seconds), took 3,776 s (63 minutes) and 28,656 CPU-seconds, on a machine on which
+the same selftest run at tt took 2,199 CPU-seconds against 1,645: the selftest runs, all eight
+at once on eight cores, grew by 36% and the other benches by 8%. So CI took 18 minutes more
+than the 45 that it is to take. Earlier runs, with the clock generator's first flip-flops, took
+4,382 s (3b3955e) and 3,721 s (bba0641); the design notes (Simulation) give what each change
+saved.
+
+The selftest run at tt before and after the attempts at a cheaper test-mode run, side by side on
+one machine (dev copies of the deck, ludra_int1 extracted and the rest schematic, two runs at once
+on a machine that also carried other runs, so both are longer than in CI; design notes,
+Simulation):
+
+| selftest at tt | CPU s | Newton iterations | periods off |
+|---|---|---|---|
+| today's deck, pulse clock (kept) | 4,258 | 805,879 | 0 |
+| attempt 2, rounded clock with a time point forced before each decision | 4,356 | 825,231 | 0 |
+
 A single run's CPU time moves with what shares the cores, so the totals compare better than
 single runs.
 

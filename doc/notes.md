@@ -291,6 +291,17 @@ schematic simulations at tt unless a corner is named.
   | ss_cold | 5.7 mV | 6.4 mV |
   | ff_hot | 15.2 mV | 15.2 mV |
 
+- **The drawn integrator's row judged on the schematic.** The row int1_pm_ota1 ran on the
+  whole-filter loops bench, which also holds the bias, the comparator and the second integrator
+  from their schematics, so signoff left it met on the schematic and open. Fix: a loop bench of
+  ludra_int1 alone (benches/int1_loops.sp), with the second integrator's sampling switches, Ca
+  and the comparator's input pair written as kit devices, and the bias lines and references as
+  sources behind the impedances that ludra_bias shows at its pins (3 to 17 Mohm and 10 to 40 fF
+  at the mirrors, 13 to 29 kohm at the buffers, from AC runs of ludra_bias at the four corners).
+  With ludra_int1 listed alone, LVS then stopped on a schematic with no ludra_ota, as the leaves
+  had come from the other listed cells; the configuration now names their files in the cell's
+  schematic list.
+
 ## Simulation
 
 - **Latches flipped across a clock edge at trtol 10.** With the hand-written clock generator the
@@ -447,3 +458,45 @@ schematic simulations at tt unless a corner is named.
   corners hold the steps short at the strobe and at the fall of phi1, as in every run before; its
   runs cost what they did. A comparator whose decided state a long step cannot swap is still to
   be found.
+- **The test-mode run at half its CPU time, three attempts (open).** The aim was the selftest run
+  at tt in at most half of the pulse deck's CPU time, tolerances unchanged. Three attempts were
+  made and none is kept, so the test-mode deck keeps today's comparator and pulse clock.
+  1. A short strobe and a weakly held decision. The StrongARM was strobed for about 15 ns (two
+     L 6 um inverters delayed cclk), then reset, and its decision was kept on a node driven
+     strongly only while the latch was decided and otherwise held through L 8 and 16 um devices
+     into 200 fF, so a decided latch never waited through phi1. With the rounded clock the
+     decisions still went wrong (periods of 2 to 44 clocks, periods_off 11 in the first 120 us
+     at tt). Traced at 19.75 us: one step of 4.36 ns crossed the clock edge and the whole
+     integration phase of the StrongARM, and ended with op 11 mV below on while v1 stood at
+     +66 mV. The comp_decision bench gave 3.35 ns for 5 mV at tt and 11.8 ns for 0.5 mV at
+     ss_cold with this cell, a strobe of 14.5 and 17.5 ns.
+  2. The same comparator with time points forced only at the decision: a sawtooth source in the
+     deck whose one corner a clock falls 2 ns before the clock's rising edge. Every decision was
+     right (46 clocks in all 17 periods, periods_off 0, 439 us at tt), but the run took 4,356
+     CPU-seconds against 4,258 for today's deck run beside it (825,231 against 805,879 Newton
+     iterations). Once a step is forced short before the edge, ngspice resolves the edge and
+     all that follows it, which costs what the pulse's corners did. Guards of pulse corners at
+     the strobe gave 91% of today's iterations over 70 us. With the pulse clock the same
+     comparator took 15% more iterations than today's (247,264 against 214,835 over 120 us).
+  3. A slower StrongARM, so that the step into its regeneration would be shorter than the
+     regeneration. In a deck of the comparator alone with a rounded strobe, a 0.7 V tone at
+     43.5 kHz and steps of up to 20 ns, eight sizings (tail L 0.15 to 4 um, 98 to 800 fF on op
+     and on, latch devices L 0.15 to 4 um) gave 6 to 128 wrong decisions of 235, against none
+     with a pulse strobe (today's cell gave 48). Traced with the tail at L 2 um and vin at
+     -8 mV: op and on went from 1.174 and 1.292 V to 1.068 and 0.894 V in one step of 5.97 ns.
+     An implicit step longer than the regeneration's time constant can land on either side, and
+     the integration phase before it lets the steps grow to several times that constant,
+     whatever the latch's speed.
+
+  A bound on the lever: with an ideal sampling comparator (a behavioural stand-in in a copy of the
+  deck, not a circuit of the IP) the rounded clock needed 54% of today's Newton iterations over
+  the first 70 us (65,909 against 122,583), and 60% with the comparator of attempt 1 deciding
+  wrongly, so with this clock no comparator brings the test-mode run to half: the rest of the
+  filter in test mode costs that much. The runs above were made in dev copies of the selftest
+  deck at tt. Newton iterations, which do not move with the machine's load, compare the short
+  runs; the CPU times of attempt 2 come from two full runs made side by side.
+- **CI over its 45 minutes (open).** The run of `.ci/run` in a fresh clone of 35c63dc took 3,776 s
+  (63 minutes) with the same whole-filter circuits and decks that took 2,978 and 3,059 s before,
+  and gave the same figures. Cause: the eight selftest runs, 18,174 of its 28,656 CPU-seconds,
+  fill the cores, and on that machine each took a third more than before (2,199 against 1,645
+  CPU-seconds at tt). No fix is kept: the three attempts above at a cheaper test-mode run failed.
