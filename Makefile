@@ -7,6 +7,8 @@
 #   make crossings    the block benches once at each crossing, outside CI (crossings/ludra_crossings.toml)
 #   make cells        regenerates the generated cells (capacitor arrays)
 #   make layout       draws ludra_int1 into build/gds (make layout-png: its picture in doc/)
+#   make records      the model's records in doc/records.md: test-mode periods over 1,000 capacitor
+#                     mismatch draws and a long output spectrum at each corner
 
 PYTHON ?= python3
 CONFIG := signoff/ludra.toml
@@ -18,7 +20,7 @@ C ?= tt
 CROSSINGS := crossings/ludra_crossings.toml
 JOBS ?= 2
 
-.PHONY: deps typical test signoff blocks crossings bench cells layout layout-png $(WHOLE) $(BLOCKS)
+.PHONY: deps typical test signoff blocks crossings bench cells layout layout-png records $(WHOLE) $(BLOCKS)
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -50,6 +52,10 @@ signoff: deps layout
 
 cells:
 	$(PYTHON) tools/gen_caps.py
+
+# the model bench at each corner, two at a time, into build/records; the record keeps failures
+records: deps
+	$(PYTHON) -m ludra.records --runs build/records --out doc/records.md --jobs 2
 
 # The drawn first integrator and its picture; build/ holds the GDS, which is never committed.
 PYTHON_EXE ?= python3

@@ -104,7 +104,7 @@ class Parameters:
         return replace(self, **changes)
 
 
-@dataclass
+@dataclass(slots=True)
 class Noise:
     """Noise samples of one clock, differential volts.
 
@@ -252,7 +252,10 @@ class Biquad:
             return 4 * kt / (units * p.c_unit) / half
 
         def sampled_thermal(tau):
-            return p.ota_thermal / (4 * tau) / half if p.ota_thermal > 0 else 0.0
+            # single-pole closed loop: the virtual ground's noise bandwidth is 1/(4 tau)
+            if tau <= 0:
+                raise ValueError("OTA thermal noise needs every phase's closed-loop time constant")
+            return p.ota_thermal / (4 * tau) / half
 
         def flicker(f):
             if not p.ota_flicker_f:
@@ -325,6 +328,52 @@ class Biquad:
                 pending = decision
             record[n] = v1, v2, decision
         return record
+
+
+def flicker_sequence(parameters, clocks, rng):
+    """A sampled flicker noise with the OTA's tabulated input-referred density."""
+    p = parameters
+    f = np.fft.rfftfreq(clocks, 1 / p.f_clock)
+    density = np.zeros_like(f)
+    density[1:] = np.exp(np.interp(np.log(f[1:]), np.log(p.ota_flicker_f), np.log(p.ota_flicker_v2hz)))
+    white = rng.standard_normal(clocks)
+    # unit white noise has a one-sided density of 1/(fs/2)
+    return np.fft.irfft(np.fft.rfft(white) * np.sqrt(density * p.f_clock / 2), clocks)
+
+
+def simulate(parameters, u, seed=1, noisy=True):
+    """The SAR's samples for the input sequence u, with every noise source drawn from a fixed seed."""
+    p = parameters
+    biquad = Biquad(p)
+    clocks = len(u)
+    rng = np.random.default_rng(seed)
+    kt = BOLTZMANN * p.temperature
+    c = p.capacitors
+    zero = np.zeros(clocks)
+
+    def white(variance):
+        return rng.standard_normal(clocks) * math.sqrt(variance) if noisy and variance > 0 else zero
+
+    def thermal(tau):
+        return white(p.ota_thermal / (4 * tau)) if p.ota_thermal > 0 else zero
+
+    ktc = {name: white(4 * kt / (units * p.c_unit))
+           for name, units in (("ktc_in", c.c_in), ("ktc_fb", c.c_fb), ("ktc_q", c.c_q()), ("ktc_a", c.c_a))}
+    flicker1 = flicker_sequence(p, clocks, rng) if noisy and p.ota_flicker_f else zero
+    flicker2 = flicker_sequence(p, clocks, rng) if noisy and p.ota_flicker_f else zero
+    ota1_transfer = thermal(p.tau_transfer1) + flicker1
+    ota1_hold = thermal(p.tau_hold1) + flicker1
+    ota2_transfer = thermal(p.tau_transfer2) + flicker2
+    ota2_hold = thermal(p.tau_hold2) + flicker2
+
+    v1 = v2 = 0.0
+    y = np.zeros(clocks)
+    for n in range(clocks):
+        noise = Noise(ktc["ktc_in"][n], ktc["ktc_fb"][n], ktc["ktc_q"][n], ktc["ktc_a"][n],
+                      ota1_transfer[n], ota1_hold[n], ota2_transfer[n], ota2_transfer[n - 1] if n else 0.0,
+                      ota2_hold[n])
+        v1, v2, y[n] = biquad.clock(v1, v2, u[n], noise)
+    return y
 
 
 @dataclass
