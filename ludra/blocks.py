@@ -153,7 +153,7 @@ noise v(outp,outn) vip dec 10 1 100meg 1
 setplot noise1
 set filetype=ascii
 write ota_noise.raw
-dc vlev 0.45 1.35 0.05
+dc vlev 0.4 1.4 0.025
 let tg_kohm = 10m/abs(i(vta))/1k
 wrdata tg_ron.txt tg_kohm
 rusage everything
@@ -475,9 +475,10 @@ def ota_figures(folder, run):
 
     tg = table(folder / "tg_ron.txt", ("v-sweep", "tg_kohm"))
     vcm = echoed(run, "vdd_v") / 2
-    swing = (tg["v-sweep"] >= vcm - 0.4 - 1e-9) & (tg["v-sweep"] <= vcm + 0.4 + 1e-9)
-    if np.count_nonzero(swing) < 10:
+    level = tg["v-sweep"]
+    if level[0] > vcm - 0.4 + 1e-9 or level[-1] < vcm + 0.4 - 1e-9:
         raise BlockError("tg_ron.txt: the sweep misses vcm +/- 0.4 V")
+    swing = (level >= vcm - 0.4 - 1e-9) & (level <= vcm + 0.4 + 1e-9)
     figures["tg_kohm"] = float(np.max(tg["tg_kohm"][swing]))
     return figures
 
@@ -487,6 +488,7 @@ def settle_figures(folder):
 
     The time constant is the slope of the error's logarithm between 3% and 0.1% of the step (or
     of the held output), after the last time that the error stood above 3%, where slewing is over.
+    A loop too slow to reach 3% within the phase is read on the rest of the record.
     """
     data = table(Path(folder) / "settle.txt", ("time", "t1", "h1", "t2", "h2"))
     t = data["time"]
@@ -505,9 +507,11 @@ def settle_figures(folder):
         large = np.nonzero((t > EVENT) & (error >= 0.03))[0]
         if len(large) == 0:
             raise BlockError(f"settle {name}: the load or the step did not move the output")
-        window = (t > t[large[-1]]) & (t <= t[end]) & (error > 1e-3)
+        window = (t > t[large[-1]]) & (error > 1e-3)
+        if np.count_nonzero(window & (t <= t[end])) >= 10:
+            window &= t <= t[end]
         if np.count_nonzero(window) < 10:
-            raise BlockError(f"settle {name}: no exponential tail within the phase")
+            raise BlockError(f"settle {name}: no exponential tail in the record")
         slope, _ = np.polyfit(t[window], np.log(error[window]), 1)
         if slope >= 0:
             raise BlockError(f"settle {name}: the error does not decay")

@@ -10,7 +10,7 @@ the noise of every switch and OTA. The same clock serves the normal response, th
 (by running it on phasors) and the test-mode relay loop.
 """
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -99,9 +99,6 @@ class Parameters:
 
     v_ref: float = 0.35
     comparator_offset: float = 0.0
-
-    def scaled(self, **changes):
-        return replace(self, **changes)
 
 
 @dataclass(slots=True)

@@ -10,6 +10,7 @@ import sys
 import time
 import tomllib
 from collections import Counter
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -61,7 +62,7 @@ def run_model_bench(names, runs, jobs):
 def mismatch_periods(parameters):
     periods = []
     for seed in range(1, SAMPLES + 1):
-        drawn = parameters.scaled(capacitors=model.drawn_capacitors(seed))
+        drawn = replace(parameters, capacitors=model.drawn_capacitors(seed))
         periods.append(relay_period_clocks(model.Biquad(drawn, test=True).relay_loop()))
     return np.array(periods)
 
@@ -110,7 +111,7 @@ def record(results, failures):
         "",
         "## Test-mode period over capacitor mismatch",
         "",
-        f"{SAMPLES} fixed-seed draws (seeds 1 to {SAMPLES}) of every capacitor's units with the kit's",
+        f"{SAMPLES:,} fixed-seed draws (seeds 1 to {SAMPLES:,}) of every capacitor's units with the kit's",
         f"cap_mim_m3_1 matching ({model.SIGMA_UNIT * 100:.3f}% a unit), each run through the model's test loop.",
         f"A period outside {WINDOW[0]} to {WINDOW[1]} clocks falls outside the judge's default window of",
         f"{16 * WINDOW[0]} to {16 * WINDOW[1]} clocks over 16 periods, a false reject of a healthy part, and so",
@@ -132,7 +133,8 @@ def record(results, failures):
         "## Output spectrum",
         "",
         f"A {TONE_AMPLITUDE:g} V peak differential tone near {TONE_HZ / 1e3:g} kHz through the model with all",
-        f"its noise (seed 1), {SPECTRUM_CLOCKS} clocks after {SPECTRUM_SETTLE} to settle, one-sided, no window",
+        f"its noise (seed 1), {SPECTRUM_CLOCKS:,} clocks ({SPECTRUM_CLOCKS * 1e3 / 2e6:.0f} ms, bins of "
+        f"{2e6 / SPECTRUM_CLOCKS:.2f} Hz) after {SPECTRUM_SETTLE:,} to settle, one-sided, no window",
         "(the tone falls on a bin). The integrated noise leaves out the tone's bin and should lie within a",
         "few percent of the model bench's figure, which integrates the noise spectra exactly.",
         "",
