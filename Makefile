@@ -7,6 +7,7 @@
 #   make crossings    the block benches once at each crossing, outside CI (crossings/ludra_crossings.toml)
 #   make cells        regenerates the generated cells (capacitor arrays)
 #   make layout       draws ludra_int1 into build/gds (make layout-png: its picture in doc/)
+#   make plots        the datasheet's plots in doc/ from the runs of make typical (RUNS=folder C=corner)
 
 PYTHON ?= python3
 CONFIG := signoff/ludra.toml
@@ -18,7 +19,7 @@ C ?= tt
 CROSSINGS := crossings/ludra_crossings.toml
 JOBS ?= 2
 
-.PHONY: deps typical test signoff blocks crossings bench cells layout layout-png $(WHOLE) $(BLOCKS)
+.PHONY: deps typical test signoff blocks crossings bench cells layout layout-png plots $(WHOLE) $(BLOCKS)
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -60,3 +61,11 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/ludra_int1_png.py -rd gds=build/gds/ludra_int1.gds -rd png=doc/ludra_int1_layout.png
+
+# The datasheet's plots, from the runs that make typical leaves (never from committed waveforms);
+# a missing or stale run fails. PLOTS picks some of response spectrum wakeup selftest.
+RUNS ?= build/typical
+PLOTS ?=
+
+plots: deps layout-png
+	$(PYTHON) tools/plots.py --runs $(RUNS) --corner $(C) --out doc $(PLOTS)
