@@ -275,21 +275,26 @@ def plot_wakeup(runs, circuits, path):
     wake, final = measure.settle_time(instants, y, t_en, 1e-3)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=(1, 1))
-    top.plot(t * 1e6, vod, color="C0", linewidth=0.8)
+    top.plot(t * 1e6, vod, color="0.8", linewidth=0.5, label="continuous")
+    top.plot(instants * 1e6, y, color="C0", linewidth=1.0, label="sampled in phi2")
+    top.legend(loc="lower right", fontsize=7)
     top.set_ylabel("outp - outn (V)")
     bottom.plot(instants * 1e6, 1e3 * (y - final), ".", color="C0", markersize=2)
     bottom.axhspan(-1, 1, color="C2", alpha=0.15, label="1 mV band")
+    bottom.legend(loc="lower right", fontsize=7)
     bottom.set_ylim(-5, 5)
     bottom.set_ylabel("from final (mV)")
-    bottom.set_xlabel("time (us), lower panel sampled in phi2")
+    bottom.set_xlabel("time (us)")
     for axes in (top, bottom):
         axes.axvline(t_en * 1e6, color="C3", linewidth=0.8)
         axes.axvline(release * 1e6, color="0.5", linewidth=0.8, linestyle=":")
         axes.axvline((t_en + wake) * 1e6, color="C2", linewidth=0.8, linestyle="--")
         axes.grid(True, color="0.9")
-    top.annotate("en", (t_en * 1e6, 0.1), xytext=(3, 0), textcoords="offset points", fontsize=7, color="C3")
-    top.annotate("release", (release * 1e6, 0.25), xytext=(3, 0), textcoords="offset points", fontsize=7,
-                 color="0.4")
+    marks = top.get_xaxis_transform()
+    top.annotate("en", (t_en * 1e6, 0.9), xycoords=marks, xytext=(3, 0), textcoords="offset points", fontsize=7,
+                 color="C3")
+    top.annotate("precharge\nreleased", (release * 1e6, 0.9), xycoords=marks, xytext=(3, 0),
+                 textcoords="offset points", va="top", fontsize=7, color="0.4")
     bottom.annotate(f"within 1 mV {wake * 1e6:.1f} us after en", ((t_en + wake) * 1e6, 3), xytext=(3, 0),
                     textcoords="offset points", fontsize=7, color="C2")
     top.set_xlim(0, t[-1] * 1e6)
@@ -310,7 +315,8 @@ def plot_selftest(runs, circuits, path, shown=4):
     instants = measure.sample_instants(t_test, t[-1], T_CLOCK, PHI1_READ)
     above = measure.sample(t, q, instants) > vdd / 2
     rising = instants[1:][above[1:] & ~above[:-1]]
-    if len(rising) < shown + 2:
+    # skip the first period, which starts from the precharged state
+    if len(rising) < 4:
         raise RunError(f"{selftest.folder}: only {len(rising)} rising decisions after test rose")
     marks = rising[1:shown + 2]
     start, stop = marks[0] - 5e-6, marks[-1] + 5e-6
@@ -324,13 +330,17 @@ def plot_selftest(runs, circuits, path, shown=4):
     bottom.step(instants[shown_instants] * 1e6, np.where(above[shown_instants], vdd, 0.0), where="post",
                 color="C1", linewidth=1.0, label="decision read in phi1")
     bottom.set_ylabel("cmp (V)")
+    bottom.set_ylim(-0.1 * vdd, 1.7 * vdd)
     bottom.set_xlabel("time (us)")
-    bottom.legend(loc="upper right", fontsize=6, ncol=2)
+    bottom.legend(loc="upper right", fontsize=7, ncol=2)
     for axes in (top, bottom):
         for mark in marks:
             axes.axvline(mark * 1e6, color="0.6", linewidth=0.6, linestyle=":")
         axes.grid(True, color="0.9")
-    low = float(np.min(v1d[window]))
+    low, high = float(np.min(v1d[window])), float(np.max(v1d[window]))
+    span = high - low
+    top.set_ylim(low - 0.3 * span, high + 0.05 * span)
+    low -= 0.15 * span
     for first, second in zip(marks[:-1], marks[1:]):
         clocks = round((second - first) / T_CLOCK)
         top.annotate("", (first * 1e6, low), xytext=(second * 1e6, low),
@@ -338,8 +348,8 @@ def plot_selftest(runs, circuits, path, shown=4):
         top.annotate(f"{clocks} clocks", ((first + second) / 2 * 1e6, low), xytext=(0, 3),
                      textcoords="offset points", ha="center", fontsize=7, color="C3")
     top.set_xlim(start * 1e6, stop * 1e6)
-    title = (f"Test mode: {selftest.figure('periods'):.0f} periods of {selftest.figure('period_clocks'):.2f} "
-             f"clocks ({selftest.figure('fosc_khz'):.2f} kHz), {selftest.figure('periods_off'):.0f} off")
+    title = (f"Test mode: {selftest.figure('period_clocks'):.2f} clocks a period ({selftest.figure('fosc_khz'):.2f} kHz) "
+             f"over {selftest.figure('periods'):.0f} periods, {selftest.figure('periods_off'):.0f} off")
     finish(figure, top, title, captions([selftest], circuits), path)
 
 
