@@ -1,0 +1,170 @@
+# Ludra datasheet
+
+Ludra is a second-order Butterworth low-pass filter with a 50 kHz corner for SKY130. It is a fully
+differential switched-capacitor biquad clocked at 2 MHz, made to sit in front of a housekeeping
+SAR and to drive its 2 pF sampling capacitor. It runs from 1.62 to 1.98 V between -40 and 125 C,
+powers down completely between readings and is ready within 50 us of enable. For production test
+it has an oscillation-based self-test: with test high the biquad oscillates near its pole
+frequency, and a counter on the clock (the judge) compares the period with a window on pins and
+raises done and pass.
+
+Every figure below says where it comes from. "Extracted" means the whole filter simulated with the
+first integrator (ludra_int1) from its extracted layout and every other block from its schematic,
+which is how every whole-filter testbench runs. "Model" means the Python model of the filter.
+
+## Block diagram
+
+```
+                     ludra_int1 (drawn)                      ludra_int2
+           +-----------------------------------+   +-----------------------------+
+ inp,inn --+-[TG]- Cin 12u --+                 |   |                             |
+ trefp/n --+-[TG]-(test)-----+--> OTA1 --+-----+---+-[TG]- Ca 15u --> OTA2 --+---+--> outp,outn
+           |  v2 -[TG]- Cfb 12u -+   CI1 65u     v1 |                 CI2 125u |   |
+           |  v1 -[TG]- Cq 13u (8u in test) -+       |                          |   |
+           +-------------------------------|---+   +--------------------------|--+
+                                           |                                  |
+                 ludra_comp (StrongARM + SR latch) <-- v1      Cfb samples v2 <+
+                         |
+                         +--> cmp --> ludra_judge --> done, pass
+                                        ^   ^
+                          clk, rst_n ---+   +--- lim_lo[10:0], lim_hi[10:0]
+   clk, en, bok, test --> ludra_clkgen: phi1/phi2 with early phases, ready count, precharge, strobe
+   ibias 10 uA ----> ludra_bias: OTA currents, vcm, vcmi, power-down, bias valid (bok)
+```
+
+The capacitors are counted in units of 50 fF (cap_mim_m3_1, one instance a unit, 242 units a
+side). The first integrator samples in phi1 (clk high) and transfers in phi2, and the second one
+the other way round, so the output changes in phi1 and is valid in phi2. The SAR must sample in
+phi2. Each OTA is a fully differential folded cascode with a PMOS input pair and a
+switched-capacitor common-mode feedback. The DC gain is Cin/Cfb, set by equal unit counts. The
+ideal z-domain response of the unit set has f0 = 50.1 kHz and Q = 0.705, with -0.11 dB at 20 kHz,
+-3.00 dB at 50 kHz and -23.8 dB at 200 kHz.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | differential input, common mode vdd/2, 1 Vpp differential full scale |
+| outp, outn | output | differential output, common mode vcm, valid in phi2, for a 2 pF sampling load a side |
+| clk | input | 2 MHz clock, phi1 while high |
+| en | input | high for operation, low for power-down |
+| ibias | input | 10 uA reference current, sunk by the filter |
+| test | input | high for self-test, which disconnects the input |
+| trefp, trefn | input | test reference, vdd/2 + 0.175 V and vdd/2 - 0.175 V |
+| vcm | output | output common-mode reference, vdd/2 |
+| cmp | output | comparator decision in test mode |
+| rst_n | input | asynchronous reset of the judge, active low |
+| lim_lo[10:0] | input | lower end of the judge's count window (default 704) |
+| lim_hi[10:0] | input | upper end of the judge's count window (default 768) |
+| done | output | the self-test has ended |
+| pass | output | the count of 16 periods fell inside the window |
+
+## Operating conditions
+
+| parameter | min | typical | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| junction temperature | -40 | 27 | 125 | C |
+| clock frequency | | 2 | | MHz |
+| reference current ibias | | 10 | | uA |
+| input common mode | | vdd/2 | | V |
+| input signal | | | 1 | Vpp differential |
+| load (SAR sampling capacitor, each side) | | 2 | | pF |
+
+The process corners that the figures cover are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+resistors and capacitors high), ss_hot (ss, 1.62 V, 125 C, resistors and capacitors high) and
+ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low).
+
+## Electrical characteristics
+
+The min and max columns are the least and greatest figure over the four corners, with the corner
+in parentheses, and typical is tt. Each row names its testbench figure, the run and the view. "CI
+35c63dc" is the run of `.ci/run` in a fresh clone of commit 35c63dc.
+
+| parameter | min | typical | max | unit | figure, run, view |
+|---|---|---|---|---|---|
+| DC gain (settled outputs at +0.5 and -0.5 V) | -0.0049 (ss_cold) | 0.0033 | 0.0037 (ff_hot) | dB | dcgain.gain_db, CI 35c63dc, extracted |
+| gain at 50 kHz relative to DC | -2.954 (ss_hot) | -2.910 | -2.902 (ff_hot) | dB | response.g50k_db, CI 35c63dc, extracted |
+| THD, 20 kHz at 1 Vpp | | -89.5 | -75.9 (ss_cold) | dBc | thd.thd_dbc, CI 35c63dc, extracted |
+| wake-up from enable to within 1 mV, 0.5 V input | | 31.7 | 34.2 (ss_cold) | us | wakeup.wake_us, CI 35c63dc, extracted |
+| start-up after the supply ramp | | 24.7 | 28.7 (ff_hot) | us | startup.ready_us, CI 35c63dc, extracted |
+| active supply current | | 164.7 | | uA | supply.iactive_ua, CI 35c63dc, extracted, tt only |
+| power-down supply current | | | 0.079 (ff_hot) | uA | supply.ipd_ua, CI 35c63dc, extracted, ff_hot only |
+| OTA1 phase margin | 85.6 (ff_hot) | 86.1 | | deg | loops.pm1_deg, CI 35c63dc, extracted |
+| OTA2 phase margin | 87.7 (ff_hot) | 88.4 | | deg | loops.pm2_deg, CI 35c63dc, extracted |
+| test-mode period | 46 | 46 | 46 | clocks | selftest.period_clocks, CI 35c63dc, extracted |
+| test-mode frequency | 43.48 | 43.48 | 43.48 | kHz | selftest.fosc_khz, CI 35c63dc, extracted |
+| output offset, untrimmed | | | | mV | dcgain.offset_mv <!-- to be filled from the CI run --> |
+| integrated output noise, 1 Hz to 50 kHz (estimate) | | | | uVrms | model <!-- to be filled from the CI run --> |
+| test-mode frequency, model against transistors | | | | % | selftest.fosc_err_pct, model <!-- to be filled from the CI run --> |
+| self-test verdict of a healthy part (done, pass) | | | | | selftest pass flag, extracted <!-- to be filled from the CI run --> |
+
+Over the six mismatch samples at tt the same run gave a DC gain of -0.0015 to 0.0065 dB, a gain at
+50 kHz of -2.925 to -2.906 dB and a THD of -90.9 to -82.3 dBc. Over four mismatch samples in test
+mode the period was 45 to 46 clocks, with no period more than one clock from the median.
+
+The frequency response at tt, with the transistor figures over the ideal response of the unit set:
+
+![Frequency response at tt](ludra_response.png)
+
+The output spectrum of the THD testbench at tt. The output is sampled once a clock late in phi2,
+as the SAR would sample it, over two coherent periods of the 20 kHz tone:
+
+![Output spectrum at tt](ludra_thd_spectrum.png)
+
+## Power-down and wake-up
+
+With en low every branch is cut and the clocks stop, and the integrators are held precharged: the
+OTA-side plates sit at vcmi (about 0.45 V) and the outputs at vcm. ibias and en can come in either
+order. Once en is high and the reference current flows, ludra_bias raises bok when vcm and vcmi
+have settled. The clock generator releases the precharge two to three clocks after bok, so the
+filter starts from zero differential state with the OTA inputs already at their operating level. A 0.5 V differential input then settles to within 1 mV in 31.7 us at tt
+(wakeup.wake_us, CI 35c63dc, extracted).
+
+![Wake-up from enable at tt](ludra_wakeup.png)
+
+The same sequence runs after a supply ramp with en already high, because the ready count is
+cleared while the bias is not valid.
+
+## Test mode
+
+While test is high the input switches open and the integrators are precharged for one clock.
+The damping capacitor Cq drops from 13 to 8 units, which raises Q to about 1.17. The comparator
+strobes v1 at the end of phi2, and in the next phi1 its decision switches the input capacitors to
+trefp and trefn straight or crossed. The feedback is positive, so the biquad settles into a relay
+oscillation whose period is a whole number of clocks. The ideal loop gives 46 clocks (43.5 kHz),
+and a shift of the pole frequency by 2% moves the period by about one clock. At tt v1 swings
+703 mV and v2 568 mV peak, differential (selftest.amp_mv and amp2_mv, CI 35c63dc, extracted).
+
+![Test-mode oscillation at tt](ludra_selftest.png)
+
+The judge counts clocks over 16 oscillation periods and compares the count with lim_lo and
+lim_hi. Its timing from the rise of test:
+
+| step | clocks |
+|---|---|
+| release of the clear through a two-stage synchroniser, start of the oscillation and the first rising edge of cmp through two flip-flops | about 28 |
+| one period waited | 1 period |
+| 16 periods counted into a saturating counter | 16 periods |
+| done for a healthy part (46 clocks a period) | about 28 + 17 x 46 = 810 (405 us) |
+| time-out: done with pass low | 2,048 |
+
+The nominal count is 16 x 46 = 736, and the default window of 704 to 768 accepts 44 to 48 clocks
+a period. pass is high when lim_lo <= count <= lim_hi. The verdict is read while test is high,
+after done rises. Lowering test, or rst_n low, clears the judge at once (done and pass low), and a
+new rise of test starts a fresh test from zero.
+
+## The drawn first integrator
+
+ludra_int1 is drawn with its OTA, CMFB, switches and a common-centroid capacitor array of 14 by 15
+units inside a ring of dummy units. It passes DRC (KLayout and Magic) and LVS (netgen), and
+`signoff run signoff/ludra_int1.toml` reported an area of 98,975 um2 and 4,639 fF of extracted
+wiring. The rest of the filter is not drawn yet. At tt the extracted wiring moves the gain at
+50 kHz from -3.003 dB (schematic) to -2.910 dB.
+
+![ludra_int1 layout](ludra_int1_layout.png)
+
+## Not built
+
+A programmable corner frequency and a fourth-order version of the channel are later work.
