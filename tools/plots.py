@@ -324,7 +324,10 @@ def plot_selftest(runs, circuits, path, shown=4):
     shown_instants = (instants >= start) & (instants <= stop)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=(2, 1))
-    top.plot(t[window] * 1e6, v1d[window], color="C0", linewidth=0.8)
+    strobes, v1_strobed = sampled(table, "v1d", start, stop)
+    top.plot(t[window] * 1e6, v1d[window], color="0.8", linewidth=0.5, label="continuous")
+    top.plot(strobes * 1e6, v1_strobed, color="C0", linewidth=1.0, label="at the strobe, end of phi2")
+    top.legend(loc="upper right", fontsize=7, ncol=2)
     top.set_ylabel("v1p - v1n (V)")
     bottom.plot(t[window] * 1e6, q[window], color="0.75", linewidth=0.6, label="cmp")
     bottom.step(instants[shown_instants] * 1e6, np.where(above[shown_instants], vdd, 0.0), where="post",
@@ -339,7 +342,7 @@ def plot_selftest(runs, circuits, path, shown=4):
         axes.grid(True, color="0.9")
     low, high = float(np.min(v1d[window])), float(np.max(v1d[window]))
     span = high - low
-    top.set_ylim(low - 0.3 * span, high + 0.05 * span)
+    top.set_ylim(low - 0.3 * span, high + 0.3 * span)
     low -= 0.15 * span
     for first, second in zip(marks[:-1], marks[1:]):
         clocks = round((second - first) / T_CLOCK)

@@ -142,13 +142,14 @@ and a shift of the pole frequency by 2% moves the period by about one clock. At 
 The judge counts clocks over 16 oscillation periods and compares the count with lim_lo and
 lim_hi. Its timing from the rise of test:
 
-| step | clocks |
+| step | duration |
 |---|---|
-| release of the clear through a two-stage synchroniser, start of the oscillation and the first rising edge of cmp through two flip-flops | about 28 |
-| one period waited | 1 period |
-| 16 periods counted into a saturating counter | 16 periods |
-| done for a healthy part (46 clocks a period) | about 28 + 17 x 46 = 810 (405 us) |
-| time-out: done with pass low | 2,048 |
+| release of the clear, through a two-stage synchroniser on clk | 2 clocks |
+| cmp through two flip-flops | 2 clocks |
+| wait from the first synchronised rising edge of cmp | 1 period |
+| count | 16 periods |
+| done after test rises, healthy part (46 clocks a period) | about 28 + 17 x 46 = 810 clocks (405 us) |
+| time-out, done with pass low | 2,048 clocks |
 
 The nominal count is 16 x 46 = 736, and the default window of 704 to 768 accepts 44 to 48 clocks
 a period. pass is high when lim_lo <= count <= lim_hi. The verdict is read while test is high,
