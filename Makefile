@@ -9,6 +9,7 @@
 #   make layout       draws ludra_int1 into build/gds (make layout-png: its picture in doc/)
 #   make records      the model's records in doc/records.md: test-mode periods over 1,000 capacitor
 #                     mismatch draws and a long output spectrum at each corner
+#   make plots        the datasheet's plots in doc/ from the runs of make typical (RUNS=folder C=corner)
 
 PYTHON ?= python3
 CONFIG := signoff/ludra.toml
@@ -20,7 +21,7 @@ C ?= tt
 CROSSINGS := crossings/ludra_crossings.toml
 JOBS ?= 2
 
-.PHONY: deps typical test signoff blocks crossings bench cells layout layout-png records $(WHOLE) $(BLOCKS)
+.PHONY: deps typical test signoff blocks crossings bench cells layout layout-png records plots $(WHOLE) $(BLOCKS)
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -66,3 +67,11 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/ludra_int1_png.py -rd gds=build/gds/ludra_int1.gds -rd png=doc/ludra_int1_layout.png
+
+# The datasheet's plots, from the runs that make typical leaves (never from committed waveforms);
+# a missing or stale run fails. PLOTS picks some of response spectrum wakeup selftest.
+RUNS ?= build/typical
+PLOTS ?=
+
+plots: deps layout-png
+	$(PYTHON) tools/plots.py --runs $(RUNS) --corner $(C) --out doc $(PLOTS)
