@@ -12,8 +12,8 @@ xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=56 l=1.5 ad=16.24 as=16.2
 xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=56 l=1.5 ad=16.24 as=16.24 pd=112.6 ps=112.6 ; lvt for headroom at vcmi, 84 um2 keeps Cgg under 0.3 pF
 
 * nmos sinks under common-mode control
-xnsinkp foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=14 l=1.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 20 uA, L 1.5 for output resistance
-xnsinkn foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=14 l=1.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 20 uA, L 1.5 for output resistance
+xnsinkp foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 20 uA, 40 um2 and W/L 6.4 for flicker noise
+xnsinkn foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 20 uA, 40 um2 and W/L 6.4 for flicker noise
 
 * folding cascodes
 xncasp outp ibn foldp vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 8 uA at 0.5 uA/um, L 1 for gain
@@ -30,11 +30,11 @@ xnblo nbmid ibn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3
 
 * sink replica for vcmb
 xncmbc vcmb ibn cmbmid vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode density, 0.5 uA/um
-xncmb cmbmid vcmb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA, widened 14% so vcmb matches the sink gate
+xncmb cmbmid vcmb vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=2.5 ad=1.334 as=1.334 pd=9.78 ps=9.78 ; 5 uA, widened 14% so vcmb matches the sink gate
 
 * pmos cascode bias
 * The upper device runs in triode and sets the top source drain voltage near 0.25 V.
-xnpcs pcsmid vcmb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA, same as the sink replica
+xnpcs pcsmid vcmb vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=2.5 ad=1.334 as=1.334 pd=9.78 ps=9.78 ; 5 uA, same as the sink replica
 xnpcc vbpc ibn pcsmid vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode density
 xpbhi pbmid vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; triode, sets top source Vsd
 xpblo vbpc vbpc pbmid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode density, 0.31 uA/um

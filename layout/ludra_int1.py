@@ -87,12 +87,12 @@ CENTRE = [
         ("pl", 7, 1.5, INPAIR, "gn gp gp gn " * 4),
     ]),
     ("N", "vss", [
-        ("n", 7, 1.5, "foldp vss foldn vss foldp", "cmc " * 4),
+        ("n", 8, 2.5, "foldp vss foldn vss foldp", "cmc " * 4),
         ("n", 5, 1, "nbmid ibn nbmid ibn nbmid", "ibn " * 4),
         ("n", 1.5, 2, "nbmid vss", "ibn"),
         ("n", 5, 1, "cmbmid vcmb cmbmid", "ibn ibn"),
         ("n", 5, 1, "pcsmid vbpc pcsmid", "ibn ibn"),
-        ("n", 4, 1.5, "cmbmid vss pcsmid", "vcmb vcmb"),
+        ("n", 4.6, 2.5, "cmbmid vss pcsmid", "vcmb vcmb"),
     ]),
     ("P", "vdd", [
         ("p", 6.4, 2, "vdd ibp vdd ibp vdd ibp", "ibp " * 5),

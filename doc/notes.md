@@ -29,6 +29,18 @@ schematic simulations at tt unless a corner is named.
   and L 6 um pm_ota2 is 44.8, 45.9, 45.9 and 42.9 deg at tt, ss_cold, ss_hot and ff_hot, and the
   loops post gives a value at every corner (`signoff sim signoff/ludra.toml loops` on a copy with
   the slip applied). It is planted as tests/faults/ota_cascode_wide.patch.
+- **Output noise over the limit at ff_hot, from the sinks.** The model bench (the model's
+  estimate from the OTA's .noise and kT/C) gave 191.5, 166.6, 198.7 and 217.0 uVrms at tt,
+  ss_cold, ss_hot and ff_hot against the limit of 200. The NMOS sinks (W 14 um, L 1.5 um, 21 um2
+  each) carried 97.6% of the OTA's flicker noise and about 20 of its 33 nV/rtHz of thermal noise;
+  the input pair, which the plan sized for noise, carried about 1% of the flicker. Fix: sinks of
+  W 16 um and L 2.5 um (40 um2, W/L 6.4 against 9.3, so less gm for the same current), with the
+  vcmb replicas at W 4.6 um and L 2.5 um. The model bench gave 151.2, 129.0, 159.2 and 176.2 uVrms
+  at the four corners. Two other sizings were run at tt and ff_hot: W 20 um and L 2 um gave 164.9
+  and 190.3 uVrms, W 14 um and L 3 um gave 140.1 and 164.5 uVrms but cost 1.5 dB of OTA gain at
+  ff_hot. The sinks' gate capacitance on cmc doubles, which slows the common-mode loop's
+  correction per clock. The drawn integrator's sink row grew by 4 um (area 100,810 um2, DRC and
+  LVS clean).
 
 ## Bias (ludra_bias)
 
