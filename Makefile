@@ -7,6 +7,7 @@
 #   make crossings    the block benches once at each crossing, outside CI (crossings/ludra_crossings.toml)
 #   make cells        regenerates the generated cells (capacitor arrays)
 #   make layout       draws ludra_int1 into build/gds (make layout-png: its picture in doc/)
+#   make judge        the judge as the kit's transistor-level cells, build/judge/ludra_judge.spice
 
 PYTHON ?= python3
 CONFIG := signoff/ludra.toml
@@ -18,7 +19,7 @@ C ?= tt
 CROSSINGS := crossings/ludra_crossings.toml
 JOBS ?= 2
 
-.PHONY: deps typical test signoff blocks crossings bench cells layout layout-png $(WHOLE) $(BLOCKS)
+.PHONY: deps typical test signoff blocks crossings bench cells layout layout-png judge $(WHOLE) $(BLOCKS)
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -60,3 +61,8 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/ludra_int1_png.py -rd gds=build/gds/ludra_int1.gds -rd png=doc/ludra_int1_layout.png
+
+# Yosys maps rtl/ludra_judge.sv to sky130_fd_sc_hd cells, and the kit's netlists of those cells
+# are copied in, so the supply bench can hold the judge as transistors.
+judge:
+	$(PYTHON) tools/judge_netlist.py
