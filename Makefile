@@ -11,6 +11,8 @@
 #                     mismatch draws and a long output spectrum at each corner
 #   make plots        the datasheet's plots in doc/ from the runs of make typical (RUNS=folder C=corner)
 
+#   make judge        the judge as the kit's transistor-level cells, build/judge/ludra_judge.spice
+
 PYTHON ?= python3
 CONFIG := signoff/ludra.toml
 WHOLE := dcgain response thd wakeup wakeup_late supply loops startup selftest
@@ -21,7 +23,7 @@ C ?= tt
 CROSSINGS := crossings/ludra_crossings.toml
 JOBS ?= 2
 
-.PHONY: deps typical test signoff blocks crossings bench cells layout layout-png records plots $(WHOLE) $(BLOCKS)
+.PHONY: deps typical test signoff blocks crossings bench cells layout layout-png records plots judge $(WHOLE) $(BLOCKS)
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -75,3 +77,8 @@ PLOTS ?=
 
 plots: deps layout-png
 	$(PYTHON) tools/plots.py --runs $(RUNS) --corner $(C) --out doc $(PLOTS)
+
+# Yosys maps rtl/ludra_judge.sv to sky130_fd_sc_hd cells, and the kit's netlists of those cells
+# are copied in, so the supply bench can hold the judge as transistors.
+judge:
+	$(PYTHON) tools/judge_netlist.py
