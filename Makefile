@@ -1,5 +1,6 @@
 # Ludra: every job of the project.
-#   make -j8 typical  the whole filter at tt, each bench once, figures printed (no mismatch samples)
+#   make -j8 typical  every bench at tt once (the whole filter, the model, the judge's logic bench
+#                     and flow), figures printed, no mismatch samples
 #   make test         the measurement code's tests
 #   make signoff      signoff run, whole: every row at every corner and sample, and the faults
 #   make blocks       the block benches at tt (no row uses them, so signoff run leaves them out)
@@ -10,12 +11,12 @@
 #   make records      the model's records in doc/records.md: test-mode periods over 1,000 capacitor
 #                     mismatch draws and a long output spectrum at each corner
 #   make plots        the datasheet's plots in doc/ from the runs of make typical (RUNS=folder C=corner)
-
 #   make judge        the judge as the kit's transistor-level cells, build/judge/ludra_judge.spice
 
 PYTHON ?= python3
 CONFIG := signoff/ludra.toml
-WHOLE := dcgain response thd wakeup wakeup_late supply loops startup selftest
+WHOLE := selftest dcgain response thd wakeup wakeup_late supply loops startup model
+LOGIC := logic flow
 BLOCKS := ota_ac cmfb_tran ota_wake bias_wake tg_ron swn_ron caps comp_decision clkgen_phases
 B ?= response
 C ?= tt
@@ -23,7 +24,7 @@ C ?= tt
 CROSSINGS := crossings/ludra_crossings.toml
 JOBS ?= 2
 
-.PHONY: deps typical test signoff blocks crossings bench cells layout layout-png records plots judge $(WHOLE) $(BLOCKS)
+.PHONY: deps typical test signoff blocks crossings bench cells layout layout-png records plots judge $(WHOLE) $(LOGIC) $(BLOCKS)
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -31,11 +32,14 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-typical: $(WHOLE)
+typical: $(WHOLE) $(LOGIC)
 
 # each bench in its own folder, as signoff sim empties its folder first
-$(WHOLE): deps layout
+$(WHOLE): deps layout judge
 	signoff sim $(CONFIG) $@ --corner $(C) --samples 0 --out build/typical/$@
+
+$(LOGIC): deps
+	signoff sim $(CONFIG) $@ --corner tt --samples 0 --out build/typical/$@
 
 $(BLOCKS): deps
 	signoff sim $(CONFIG) $@ --corner $(C) --samples 0 --out build/blocks/$@
@@ -46,10 +50,10 @@ blocks: $(BLOCKS)
 crossings: deps
 	signoff sim $(CROSSINGS) $(BLOCKS) --samples 0 -j $(JOBS) --out build/crossings
 
-bench: deps layout
+bench: deps layout judge
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
-signoff: deps layout
+signoff: deps layout judge
 	signoff run signoff/ludra_int1.toml
 	signoff run $(CONFIG)
 
@@ -71,7 +75,7 @@ layout-png: layout
 	klayout -zz -r layout/ludra_int1_png.py -rd gds=build/gds/ludra_int1.gds -rd png=doc/ludra_int1_layout.png
 
 # The datasheet's plots, from the runs that make typical leaves (never from committed waveforms);
-# a missing or stale run fails. PLOTS picks some of response spectrum wakeup selftest.
+# a missing or stale run fails. PLOTS picks some of response spectrum wakeup selftest noise.
 RUNS ?= build/typical
 PLOTS ?=
 

@@ -1,5 +1,6 @@
 Ludra DC gain and offset from settled outputs at +0.5 V and -0.5 V
 .include benches/frame.spice
+.include benches/judge_cleared.spice
 .include benches/sources.spice
 .include benches/reference.spice
 ven en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})

@@ -12,9 +12,11 @@ rtest test_s test 1k
 rtrefp trefp_s trefp 1k
 rtrefn trefn_s trefn 1k
 
-xdut vdd 0 inp inn outp outn clk en test ibias trefp trefn vcm cmp ludra_top
-* the judge is not built yet: cmp carries the load of its synchroniser input and a short wire
-ccmp cmp 0 5f
+* The judge's window is the default, lim_lo = 704 and lim_hi = 768 (44 to 48 clocks a period),
+* tied to the rails as a tester would drive it, and its reset is held off.
+xdut vdd 0 inp inn outp outn clk en test ibias trefp trefn vcm cmp vdd
++ 0 vdd 0 vdd vdd 0 0 0 0 0 0
++ 0 vdd vdd 0 0 0 0 0 0 0 0 done pass ludra_top
 
 * SAR sampling load: tracks in phi2 and is reset to vcm in phi1, as after a conversion. Its
 * switches take the filter's own phases, as the SAR is clocked from the same clock; separate

@@ -1,5 +1,6 @@
 Ludra gain at 50 kHz relative to DC: -0.2 V until 40 us, then a 50 kHz tone of 0.2 V on +0.2 V
 .include benches/frame.spice
+.include benches/judge_cleared.spice
 .include benches/sources.spice
 .include benches/reference.spice
 ven en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})

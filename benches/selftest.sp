@@ -1,5 +1,6 @@
-Ludra oscillation-based self-test at the transistor level
+Ludra oscillation-based self-test at the transistor level, judged by ludra_judge in d_cosim
 .include benches/frame.spice
+.include benches/judge_cosim.spice
 * Supply, references and a clock with the corners of a 2 ns pulse. Unlike the other benches, the
 * test-mode deck keeps those corners: they hold the time steps short at the strobe and at the fall
 * of phi1, where with the rounded clock of the other benches the StrongARM latch, decided and
@@ -15,13 +16,31 @@ vtest test_s 0 pwl(0 0 18u 0 18.002u {vdd})
 vinp inp_s 0 {vdd/2}
 vinn inn_s 0 {vdd/2}
 
-* No time-step guard: the comparator's latch nodes carry enough charge that ngspice's truncation
-* error follows the regeneration (ludra_comp).
+* The run stops 100 ns after done rises, once pass has settled. The release comes 7 to 12 us after
+* en and test rises at 18 us. The decision starts from its preset high level, so the judge's first
+* edge is its release and done rises 16 periods after the oscillation's first rise, about 51 + 16 x
+* 46 = 787 clocks after test (411.5 us) for a healthy part. At the window's upper edge of 48 clocks
+* that is about 51 + 16 x 48 = 819 clocks (427.5 us), so the run ends at 462 us, 888 clocks after
+* test, and a run that gets there has found no verdict.
+rdone done done_late 10k
+cdone done_late 0 10p
 
 .control
 set num_threads=1
-save outp outn test cmp xdut.v1p xdut.v1n xdut.pre
-tran 10n 439u 0 20n
+* ngspice lowers trtol from 7 to 1 in a deck that holds an A device (the judge's bridges), which
+* doubled this run's time points; xtrtol keeps the truncation tolerance of the analog decks
+set xtrtol=7
+save outp outn test cmp done pass done_late xdut.v1p xdut.v1n xdut.pre
+stop when v(done_late) > 0.8
+tran 10n 462u 0 20n
+let last = length(time) - 1
+let stop_us = time[last] * 1e6
+let pass_end = v(pass)[last] gt 0.8
+let done_end = v(done)[last] gt 0.8
+echo "pass = $&pass_end"
+echo "done = $&done_end"
+echo "stop_us = $&stop_us"
+eprvcd xdut.xjudge.d_done xdut.xjudge.d_pass xdut.xjudge.count_10 xdut.xjudge.count_9 xdut.xjudge.count_8 xdut.xjudge.count_7 xdut.xjudge.count_6 xdut.xjudge.count_5 xdut.xjudge.count_4 xdut.xjudge.count_3 xdut.xjudge.count_2 xdut.xjudge.count_1 xdut.xjudge.count_0 > judge.vcd
 let q = v(cmp)
 let test = v(test)
 let v1d = v(xdut.v1p) - v(xdut.v1n)
@@ -31,7 +50,6 @@ linearize q test v1d v2d pre
 set wr_singlescale
 set wr_vecnames
 wrdata selftest.txt q test v1d v2d pre
-echo "sim_us = 439"
 rusage everything
 .endc
 .end

@@ -1,5 +1,6 @@
 Ludra start-up after a 10 us supply ramp, enabled, with 0.5 V differential at the input
 .include benches/frame.spice
+.include benches/judge_cleared.spice
 vsup vdd_s 0 pwl(0 0 10u {vdd})
 .include benches/reference.spice
 bclkraw clkraw 0 v = 0.5 * (1 - tanh(87 * sin(12.566370614359172e6 * (time - 1n))))

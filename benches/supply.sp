@@ -1,5 +1,7 @@
 Ludra supply current, active with a 20 kHz full-scale tone, then powered down
 .include benches/frame.spice
+* the judge as the kit's transistor-level cells, written from rtl/ludra_judge.sv by make judge
+.include build/judge/ludra_judge.spice
 .include benches/sources.spice
 .include benches/reference.spice
 ven en_s 0 pwl(0 0 0.5u 0 0.502u {vdd} 30u {vdd} 30.002u 0)

@@ -1,5 +1,6 @@
 Ludra THD of a 20 kHz tone at 1 Vpp differential
 .include benches/frame.spice
+.include benches/judge_cleared.spice
 .include benches/sources.spice
 .include benches/reference.spice
 ven en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})

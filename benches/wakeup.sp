@@ -1,5 +1,6 @@
 Ludra wake-up from enable with 0.5 V differential at the input
 .include benches/frame.spice
+.include benches/judge_cleared.spice
 .include benches/sources.spice
 .include benches/reference.spice
 ven en_s 0 pwl(0 0 5u 0 5.002u {vdd})

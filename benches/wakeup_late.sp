@@ -1,5 +1,6 @@
 Ludra wake-up from enable with the reference current arriving 5 us after enable
 .include benches/frame.spice
+.include benches/judge_cleared.spice
 .include benches/sources.spice
 iref 0 ibias pwl(0 0 10u 0 10.05u 10u)
 rref ibias 0 10meg

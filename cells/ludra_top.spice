@@ -1,5 +1,7 @@
 * Ludra filter top level
-.subckt ludra_top vdd vss inp inn outp outn clk en test ibias trefp trefn vcm cmp
+.subckt ludra_top vdd vss inp inn outp outn clk en test ibias trefp trefn vcm cmp rst_n
++ lim_lo_10 lim_lo_9 lim_lo_8 lim_lo_7 lim_lo_6 lim_lo_5 lim_lo_4 lim_lo_3 lim_lo_2 lim_lo_1 lim_lo_0
++ lim_hi_10 lim_hi_9 lim_hi_8 lim_hi_7 lim_hi_6 lim_hi_5 lim_hi_4 lim_hi_3 lim_hi_2 lim_hi_1 lim_hi_0 done pass
 
 xbias ibias en ibp1 ibn1 ibp2 ibn2 vcm vcmi bok vdd vss ludra_bias
 
@@ -18,6 +20,12 @@ xint2 v1p v1n outp outn outp outn vcm vcmi ibp2 ibn2
 xcomp v1p v1n cclk tact cmp decb vdd vss ludra_comp
 
 * estimated wire loads of the nets between blocks
+* The judge's subcircuit comes from the bench: ludra_judge.sv in d_cosim in test mode, its
+* synthesised cells in the supply bench, and elsewhere, where test stays low, its pin load.
+xjudge clk rst_n test cmp
++ lim_lo_10 lim_lo_9 lim_lo_8 lim_lo_7 lim_lo_6 lim_lo_5 lim_lo_4 lim_lo_3 lim_lo_2 lim_lo_1 lim_lo_0
++ lim_hi_10 lim_hi_9 lim_hi_8 lim_hi_7 lim_hi_6 lim_hi_5 lim_hi_4 lim_hi_3 lim_hi_2 lim_hi_1 lim_hi_0 done pass vdd vss ludra_judge
+
 cw_vcm vcm vss 100f ; estimated wire load
 cw_vcmi vcmi vss 80f ; estimated wire load
 cw_cmp cmp vss 5f ; estimated wire load

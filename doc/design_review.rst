@@ -3,8 +3,9 @@ Design review of the Ludra plan: the project's table
 
 The findings R1 to R11 come from the review of the plan that was made before any circuit was
 drawn; the cases S1 and S2 come from a second review of the plan; R12 to R21 come from the review
-of the first build and of the plan for drawing the first integrator, and R22 to R26 from the
-review of the drawn first integrator. For each: what fails, how bad it is, what was done, and
+of the first build and of the plan for drawing the first integrator, R22 to R26 from the
+review of the drawn first integrator, and R27 and R28 were met while the model and the judge
+were built. For each: what fails, how bad it is, what was done, and
 which bench, row or test covers it now. Where the covering part is not built yet, the table says
 so, and the part stands on the pending list (signoff/pending).
 
@@ -26,15 +27,16 @@ so, and the part stands on the pending list (signoff/pending).
        tedge); the comparator strobes at the end of phi2 (cclk) and steers the next phi1; the
        first phi1 of a test uses the preset decision (strobe enable sen in ludra_clkgen).
      - tests/test_measure.py, test_relay_loop_stalls_outside_offset_window (ideal loop: 46 clocks
-       from -50 to +60 mV). The selftest bench shows the oscillation on transistors. The row
-       selftest_mismatch needs the judge's pass flag and comes with the judge (pending).
+       from -50 to +60 mV). The selftest bench runs the oscillation on transistors with the judge acting; rows
+       selftest_pass and selftest_mismatch (pass at every corner and over four samples) and
+       selftest_periods_mismatch (periods_off 0).
    * - R2
      - The test run ends before the judge is done.
      - serious
      - The judge waits one period, counts 16, and ends every test after 2,048 clocks; the
-       selftest run is 500 us.
-     - The selftest bench runs 500 us now and prints the period in clocks. The judge and its
-       logic bench's no-oscillation and slow-oscillation cases are not built yet (pending).
+       selftest run stops once done rises and ends at 462 us at the latest (R18).
+     - The selftest bench (rows selftest_pass, selftest_mismatch); the logic bench's
+       no-oscillation, slow and fast cases (rows logic_bench, logic_cases).
    * - R3
      - Shorted integrating capacitors put the OTA inputs near vdd/2 at wake-up.
      - serious
@@ -49,7 +51,7 @@ so, and the part stands on the pending list (signoff/pending).
      - serious
      - Unit set Cin = Cfb = 12, Cq = 13, CI1 = 65, Ca = 15, CI2 = 125 units of 50 fF, in
        ludra_cap1 and ludra_cap2.
-     - The row noise comes from the model, which is not built yet (pending).
+     - Row noise (the model's estimate from the OTA's .noise and kT/C) at every corner (R28).
    * - R5
      - The stated unit counts could not give -3 dB at 50 kHz.
      - minor
@@ -60,8 +62,9 @@ so, and the part stands on the pending list (signoff/pending).
      - Period sensitivities were wrong; periods need not be even.
      - minor
      - Test period 46 clocks; the judge counts 16 periods of any length.
-     - The selftest bench prints period_clocks. The model's agreement row model_fosc and its
-       distance to a step edge come with the model (pending).
+     - The selftest bench prints period_clocks beside the model's period; row model_fosc at
+       every corner. `make records` gives the model's distance to a step edge and the periods
+       over 1,000 capacitor mismatch draws at each corner (doc/records.md).
    * - R7
      - vcmi was put on the bottom plates while sampling.
      - minor
@@ -83,12 +86,14 @@ so, and the part stands on the pending list (signoff/pending).
      - The judge could wrap its count and never end without oscillation.
      - minor
      - Saturating count and the 2,048-clock timeout.
-     - Logic bench, not built yet (pending).
+     - The logic bench's no-oscillation cases (cmp low, cmp high: done at clock 2,050, fail),
+       rows logic_bench and logic_cases.
    * - R10
      - The power-down budget left out the judge's leakage.
      - minor
-     - The judge's clock is gated off outside test mode; its leakage goes into the datasheet.
-     - Datasheet, not written yet; the judge is pending.
+     - The judge's clock is gated off outside test mode; its leakage is measured in the supply
+       bench with the judge's cells (R20).
+     - Row i_powerdown at ff_hot; the datasheet's power-down current.
    * - R11
      - The CI estimate left out faults and a 2-core machine.
      - minor
@@ -109,8 +114,8 @@ so, and the part stands on the pending list (signoff/pending).
      - serious
      - Rule for the judge: cleared asynchronously while test is low, released through a
        synchroniser, verdict read while test is high (Ludra judge description, Mode changes).
-     - Repeated-test and aborted-test cases of the logic bench; the judge is not built yet
-       (pending).
+     - Repeated-test and aborted-test cases of the logic bench (rows logic_bench,
+       logic_cases).
    * - R12
      - Simulation cost: CI took 88 minutes of 120 on 8 cores, a whole-filter transient 2.6 to 5
        CPU-seconds per simulated microsecond, and the clock generator held 426 of 655 transistors.
@@ -178,22 +183,33 @@ so, and the part stands on the pending list (signoff/pending).
      - LVS of ludra_int1 (signoff/ludra_int1.toml); every whole-filter bench simulates
        ludra_int1 extracted.
    * - R17
-     - The planted OTA fault goes blind once ludra_int1 is simulated from its layout.
+     - The planted OTA fault goes blind once ludra_int1 is simulated from its layout, and the
+       model's noise fault would too if the model took OTA1 from the layout.
      - minor
      - Three cascode slips in ludra_ota aimed at pm_ota2, which the second OTA, simulated from its
-       schematic, carries. In the fault run of `.ci/run` on commit 35c63dc at tt: both folding
-       cascodes ten times wider and longer gave 19.8 deg, ten times wider and six times longer
-       44.8 deg, both caught; both 10 um long gave 70.6 deg against 88.4 without, not
-       caught, and that case stands on the pending list as a miss.
-     - The faults check of signoff/ludra.toml. The model's own fault comes with the model
-       (pending).
+       schematic, carries. In the fault run of `.ci/run` on @@RUN at tt: both folding cascodes
+       ten times wider and longer gave @@AREA deg, ten times wider and six times longer @@WIDE
+       deg, both caught; both 10 um long gave @@LEN deg against @@PM2 without, not caught, and
+       that case stands on the pending list as a miss. The model's fault
+       (tests/faults/ota_sink_small.patch) draws the OTA's NMOS sinks at W 5.06 um, L 0.79 um
+       instead of W 16 um, L 2.5 um, a slip of the area that carries most of the flicker noise,
+       in the ludra_ota leaf, which every block run of the model bench takes.
+     - The faults check of signoff/ludra.toml: the sink slip raised the model's noise_uvrms to
+       @@SINKNOISE uVrms against at most 200 in the fault run of @@RUN, caught.
    * - R18
      - The selftest run ends before the judge can decide on a period at the window's edge.
      - serious
-     - The selftest bench runs 439 us (test at 18 us, after the release at every corner, plus
-       17.5 x 48 clocks);
-       stopping once done rises comes with the judge.
-     - The selftest bench; the judge and its pass flag are pending.
+     - The run stops 100 ns after done rises (ngspice's `stop when`) and ends at 462 us at the
+       latest: test rises at 18 us, after the release at every corner. The judge's first edge is
+       its release, as the comparator's decision starts high, and done rises 16 periods after
+       the oscillation's first rise, which came about 51 clocks after test at tt: 787 clocks
+       (393.5 us) after test at 46 clocks in the selftest run at tt, and about 51 + 16 x 48 = 819
+       clocks (427.5 us) at the window's edge of 48, inside the run, which reaches 888 clocks
+       after test. The model's block runs go into the four
+       corner runs only.
+     - The selftest bench, rows selftest_pass (every corner) and selftest_mismatch (four
+       samples): @@STOPS. The logic bench's window-edge cases decide a 48-clock period (pass,
+       768) and a 44-clock one (pass, 704) in Icarus.
    * - R19
      - A supply ramp with en high left the ready chain in whatever state the ramp gave it.
      - serious
@@ -203,9 +219,16 @@ so, and the part stands on the pending list (signoff/pending).
    * - R20
      - The judge's leakage alone can approach the power-down limit.
      - serious
-     - The supply bench is to simulate the judge's synthesised netlist at ff_hot, with an hvt
-       header above 1 uA.
-     - Comes with the judge (pending).
+     - `make judge` synthesises rtl/ludra_judge.sv with Yosys onto the kit's sky130_fd_sc_hd
+       cells (182 cells) and writes them as the kit's transistor-level subcircuits
+       (tools/judge_netlist.py), which the supply bench simulates in place of the judge, with the
+       filter's clock running and test low. No hvt header: at ff_hot the whole IP drew
+       @@IPD uA in power-down with the judge, against 0.079 uA without it in the CI run of
+       35c63dc, so the judge's share is about @@JUDGEIPD uA, below the 1 uA that would call for
+       the header. The clock tree that the stock flow adds is not in that netlist: in a deck
+       outside the benches the routed judge drew 0.57 uA at ff, 1.98 V and 125 C, once the kit's
+       clock gate put the tree behind the gate, and 3.42 uA before (design notes, Judge).
+     - Row i_powerdown (supply.ipd_ua at ff_hot) with the judge's cells, in the CI run of @@RUN.
    * - R21
      - The crossings were not the specification's.
      - minor
@@ -266,3 +289,22 @@ so, and the part stands on the pending list (signoff/pending).
      - Not repaired: the figure is within its limit, and the layout is to be redrawn when the
        whole filter is drawn (README, The drawn first integrator, left open).
      - Row gain_50k at every corner with ludra_int1 extracted (README, Results).
+   * - R27
+     - The judge in d_cosim doubled the test-mode run: 3,887 CPU-seconds and 1,678,678 Newton
+       iterations at tt, because ngspice lowers trtol from 7 to 1 in any deck that holds an A
+       device.
+     - serious
+     - `set xtrtol=7` in the selftest deck keeps the truncation tolerance of every other bench;
+       the selftest bench fails when ngspice does not report the override (design notes,
+       Simulation).
+     - The selftest bench's log and cpu_s: @@XTRTOL.
+   * - R28
+     - The model's output noise crossed its limit at ff_hot: 217.0 uVrms against at most 200,
+       with 191.5 to 198.7 at the other corners. The OTA's NMOS sinks carried 97.6% of its
+       flicker noise.
+     - serious
+     - Sinks of W 16 um and L 2.5 um (40 um2 against 21 um2) with their vcmb replicas at
+       L 2.5 um, in ludra_ota and in the drawn first integrator (design notes, OTA and CMFB).
+     - Row noise at every corner: @@NOISE uVrms at tt, ss_cold, ss_hot and ff_hot in the CI run
+       of @@CI (model).
+

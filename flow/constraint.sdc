@@ -3,7 +3,7 @@ current_design ludra_judge
 
 set clock_period 500.0
 create_clock -name clk -period $clock_period [get_ports clk]
-set_clock_uncertainty 0.5 [get_clocks clk]
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

@@ -186,6 +186,7 @@ def startup(table):
 
 
 def selftest(table):
+    """Test-mode periods from the decisions; returns fosc in kHz."""
     # one precharge at test entry
     precharge_count(table, expected_after_release=1)
     t, q, test = need(table, "time", "q", "test")
@@ -199,9 +200,7 @@ def selftest(table):
     periods = len(rising_times) - 1
     out("periods", max(periods, 0))
     if periods < 4:
-        print(f"selftest: only {len(rising_times)} rising decisions after test rose, so no frequency is given",
-              file=sys.stderr)
-        return
+        raise WaveformError(f"only {len(rising_times)} rising decisions after test rose, so no frequency is given")
     # skip the first period, which starts from the precharged state
     span = rising_times[-1] - rising_times[1]
     period = span / (periods - 1)
@@ -215,6 +214,7 @@ def selftest(table):
     _, v2 = sampled(table, "v2d", rising_times[1], rising_times[-1])
     out("amp_mv", 1e3 * (np.max(v1) - np.min(v1)) / 2)
     out("amp2_mv", 1e3 * (np.max(v2) - np.min(v2)) / 2)
+    return 1e-3 / period
 
 
 def times(table):

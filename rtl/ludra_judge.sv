@@ -28,15 +28,22 @@ module ludra_judge (
     } state_t;
 
     // clock gate
-    // The latch is open while clk is low, so gated_clk never carries a cut pulse.
-    logic clock_enable;
+    // Synthesis takes the kit's integrated clock gate, so the stock flow's clock tree starts
+    // behind the gate and no buffer on clk toggles while test is low. Simulation uses the same
+    // gate in RTL: a latch open while clk is low, so gated_clk never carries a cut pulse.
     logic gated_clk;
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(test), .GCLK(gated_clk));
+`else
+    logic clock_enable;
 
     always_latch begin
         if (!clk) clock_enable = test;
     end
 
     assign gated_clk = clk & clock_enable;
+`endif
 
     // clear, released through two flip-flops
     logic armed_n;

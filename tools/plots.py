@@ -16,9 +16,11 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ludra import ideal, measure  # noqa: E402
+from ludra import measure, model  # noqa: E402
+from ludra.blocks import BlockError, read_blocks  # noqa: E402
 from ludra.measure import T_CLOCK  # noqa: E402
 from ludra.post import PHI1_READ, edge_time, precharge_count, sampled  # noqa: E402
+from ludra.selftest_bench import judge_trace, up_to  # noqa: E402
 from ludra.wave import WaveformError, need, read_table  # noqa: E402
 
 # about 600 x 400 px
@@ -27,18 +29,40 @@ DPI = 100
 
 # every bench's run and the files the plots take from it
 PLOTS = {
-    "response": ("dcgain", "thd", "response"),
+    "response": ("dcgain", "thd", "response", "model"),
     "spectrum": ("thd",),
     "wakeup": ("wakeup",),
     "selftest": ("selftest",),
+    "noise": ("model",),
 }
 OUTPUTS = {
     "response": "ludra_response.png",
     "spectrum": "ludra_thd_spectrum.png",
     "wakeup": "ludra_wakeup.png",
     "selftest": "ludra_selftest.png",
+    "noise": "ludra_noise.png",
 }
 HARMONICS = 7
+
+# What each run must leave. The benches that run a command write their own decks, and their
+# figures land in command.log, where a deck's post prints into post.log.
+DECK_FILES = ("{bench}.txt", "run.log", "run.sp", "cells.spice", "post.log")
+FILES = {
+    "model": ("header.spice", "cells.spice", "ota.log", "settle.log", "comparator.log", "command.log"),
+    "selftest": ("header.spice", "selftest.txt", "judge.vcd", "run.log", "run.sp", "cells.spice", "command.log"),
+}
+
+# the model's noise paths as the model bench prints them (noise_NAME_uvrms)
+NOISE_PATHS = {
+    "ktc_cin": "Cin kT/C",
+    "ktc_cfb": "Cfb kT/C",
+    "ktc_cq": "Cq kT/C",
+    "ktc_ca": "Ca kT/C",
+    "ota1_thermal": "OTA1 thermal",
+    "ota2_thermal": "OTA2 thermal",
+    "ota1_flicker": "OTA1 flicker",
+    "ota2_flicker": "OTA2 flicker",
+}
 
 
 class RunError(Exception):
@@ -46,17 +70,23 @@ class RunError(Exception):
 
 
 class Run:
-    """One bench's run at one corner: BENCH.txt, run.log, run.sp and post.log in RUNS/BENCH/spec/BENCH/CORNER."""
+    """One bench's run at one corner, in RUNS/BENCH/spec/BENCH/CORNER."""
 
     def __init__(self, runs, bench, corner):
         self.bench = bench
         self.corner = corner
         self.folder = runs / bench / "spec" / bench / corner
+        self.log = self.folder / ("command.log" if bench in FILES else "post.log")
         self._table = None
 
     def missing(self):
-        names = [f"{self.bench}.txt", "run.log", "run.sp", "cells.spice", "post.log"]
+        names = [name.format(bench=self.bench) for name in FILES.get(self.bench, DECK_FILES)]
         return [self.folder / name for name in names if not (self.folder / name).is_file()]
+
+    def stamp(self):
+        """The file whose time dates the run: the simulator's log, or the figures' for the model."""
+        log = self.folder / "run.log"
+        return log if log.is_file() else self.log
 
     def table(self):
         if self._table is None:
@@ -64,22 +94,24 @@ class Run:
         return self._table
 
     def figures(self):
-        """The post's figures of this run, name = value."""
-        text = (self.folder / "post.log").read_text(errors="replace")
+        """The figures that this run printed, name = value."""
+        text = self.log.read_text(errors="replace")
         found = dict(re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE))
         try:
             return {name: float(value) for name, value in found.items()}
         except ValueError:
-            raise RunError(f"{self.folder / 'post.log'}: a figure is not a number") from None
+            raise RunError(f"{self.log}: a figure is not a number") from None
 
     def figure(self, name):
         figures = self.figures()
         if name not in figures:
-            raise RunError(f"{self.folder / 'post.log'}: no {name}, so the run's post did not finish")
+            raise RunError(f"{self.log}: no {name}, so the run did not finish")
         return figures[name]
 
     def conditions(self):
-        """Process, supply and temperature from the deck's first line, as signoff wrote it."""
+        """Process, supply and temperature, as signoff wrote them in the deck's first line or the header."""
+        if self.bench in FILES:
+            return header_conditions(self.folder / "header.spice")
         first = (self.folder / "run.sp").read_text(errors="replace").splitlines()[:1]
         match = re.match(r"\* run at (.+)$", first[0]) if first else None
         if not match:
@@ -95,19 +127,46 @@ class Run:
         return f"{', '.join(extracted)} extracted, the rest schematic"
 
 
+def header_conditions(path):
+    """The corner, supply and temperature of the header that signoff gives a command bench, as in '* run at'."""
+    text = path.read_text(errors="replace")
+    corner = re.match(r"\* (\S+)", text)
+    vdd = re.findall(r"^\.param vdd=(\S+)", text, re.MULTILINE)
+    temperature = re.findall(r"^\.temp (\S+)", text, re.MULTILINE)
+    if not corner or len(vdd) != 1 or len(temperature) != 1:
+        raise RunError(f"{path}: no corner line, or not one vdd and one .temp")
+    return f"{corner.group(1)}, {vdd[0]} V, {temperature[0]} C"
 
-def captions(runs, circuits):
-    """Where the figure comes from: the view, the corner, the circuits' commit and each run with its CPU time."""
-    first = runs[0]
+
+def shown_folder(run):
+    folder = run.folder.parents[3]
+    return folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+
+
+def captions(runs, circuits, model_run=None, lead="Model curve"):
+    """Where the figure comes from: the view, the corner, the circuits' commit and each run with its CPU time.
+
+    A model run adds a line for the model, whose block runs hold only the cells that it measures.
+    """
+    lines = []
+    every = runs + ([model_run] if model_run else [])
+    first = every[0]
     for run in runs[1:]:
         if (run.conditions(), run.view()) != (first.conditions(), first.view()):
             raise RunError(f"{run.folder} and {first.folder} differ in corner or view")
-    folder = first.folder.parents[3]
-    if folder.is_relative_to(ROOT):
-        folder = folder.relative_to(ROOT)
-    made = ", ".join(f"{run.bench} ({run.figure('cpu_s'):.0f} CPU s)" for run in runs)
-    return [f"Transistors: {first.view()}, {first.conditions()}, circuits of {circuits}.",
-            f"Runs of signoff sim in {folder}: {made}."]
+    if model_run and model_run.conditions() != first.conditions():
+        raise RunError(f"{model_run.folder} and {first.folder} differ in corner")
+    if runs:
+        lines.append(f"Transistors: {first.view()}, {first.conditions()}, circuits of {circuits}.")
+    if model_run and runs:
+        lines.append(f"{lead}: ludra/model.py with the parameters from the model run's block runs "
+                     f"({model_run.view()}, {model_run.conditions()}).")
+    elif model_run:
+        lines += [f"{lead}: ludra/model.py with the parameters from the model run's block runs.",
+                  f"Block runs: {model_run.view()}, {model_run.conditions()}, circuits of {circuits}."]
+    made = ", ".join(f"{run.bench} ({run.figure('cpu_s'):.0f} CPU s)" for run in every)
+    lines.append(f"Runs of signoff sim in {shown_folder(first)}: {made}.")
+    return lines
 
 
 def circuits_commit():
@@ -137,7 +196,7 @@ def check_runs(runs, corner, wanted):
         missing = run.missing()
         if missing:
             problems.append(f"no {bench} run at {corner}: {', '.join(str(path) for path in missing)} missing")
-        elif (run.folder / "run.log").stat().st_mtime < newest.stat().st_mtime:
+        elif run.stamp().stat().st_mtime < newest.stat().st_mtime:
             problems.append(f"the {bench} run at {corner} is older than {newest.relative_to(ROOT)}")
     if problems:
         raise RunError("\n".join(problems) + f"\nmake the runs first (make -j8 typical, or signoff sim "
@@ -154,12 +213,23 @@ def finish(figure, axes, title, lines, path):
     print(f"plots: wrote {path}")
 
 
-def model_gain_db(frequencies):
-    """Gain of the filter's model at the given frequencies; the ideal z-domain response of the unit set for now."""
-    return ideal.gain_db(ideal.UnitSet(), frequencies)
+def model_parameters(run):
+    """The model's parameters from the block runs that the model bench left in its run folder."""
+    return read_blocks(run.folder).parameters
 
 
-MODEL_NAME = "model: ideal z-domain response of the unit set"
+def model_gain_db(parameters, frequencies):
+    """The model's gain at the given frequencies, DC gain included."""
+    return 20 * np.log10(np.abs(model.Biquad(parameters).signal_transfer(frequencies)))
+
+
+def check_model(run, biquad):
+    """The model must still give the figures that its run printed, or the curve is not that run's."""
+    for name, value in (("dc_gain_db", 20 * np.log10(biquad.dc_gain())),
+                        ("gain_50k_db", float(biquad.gain_db(50e3)[0]))):
+        if abs(value - run.figure(name)) > 1e-4:
+            raise RunError(f"{run.folder}: the model gives {name} = {value:.5f} but the run printed "
+                           f"{run.figure(name):.5f}, so ludra/model.py or ludra/blocks.py changed since the run")
 
 
 def tone_amplitude(run, source):
@@ -176,7 +246,10 @@ def tone_amplitude(run, source):
 
 
 def plot_response(runs, circuits, path):
-    dcgain, thd, response = runs["dcgain"], runs["thd"], runs["response"]
+    dcgain, thd, response, model_run = runs["dcgain"], runs["thd"], runs["response"], runs["model"]
+    parameters = model_parameters(model_run)
+    biquad = model.Biquad(parameters)
+    check_model(model_run, biquad)
 
     # DC
     gain_dc = dcgain.figure("gain_db")
@@ -200,15 +273,18 @@ def plot_response(runs, circuits, path):
 
     frequencies = np.linspace(0.0, 200e3, 401)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(frequencies * 1e-3, model_gain_db(frequencies), color="0.5", label=MODEL_NAME)
+    axes.plot(frequencies * 1e-3, model_gain_db(parameters, frequencies), color="0.5",
+              label="model from the block runs")
     points = [("DC", 0.0, gain_dc, "dcgain"), ("20 kHz", 20e3, gain_20k, "thd"),
               ("50 kHz", 50e3, gain_50k, "response")]
     axes.plot([p[1] * 1e-3 for p in points], [p[2] for p in points], "o", color="C0",
               label=f"transistors: {dcgain.view()}")
-    rows = [f"{'dB':7}{'run':>8}{'model':>8}"]
-    for name, frequency, gain, bench in points:
-        rows.append(f"{name:7}{gain:8.3f}{float(model_gain_db(frequency)):8.3f}  {bench}")
-    rows.append(f"50 kHz re DC {relative:.3f} dB (response)")
+    # DC of the model at 1 mHz, as its bench reads it
+    at = {"DC": 1e-3, "20 kHz": 20e3, "50 kHz": 50e3}
+    rows = [f"{'dB':12}{'run':>8}{'model':>8}"]
+    for name, _, gain, source in points:
+        rows.append(f"{name:12}{gain:8.3f}{float(model_gain_db(parameters, at[name])[0]):8.3f}  {source}")
+    rows.append(f"{'50k re DC':12}{relative:8.3f}{model_run.figure('gain_50k_db'):8.3f}  response")
     axes.text(0.97, 0.95, "\n".join(rows), transform=axes.transAxes, ha="right", va="top", multialignment="left",
               fontsize=7, family="monospace", bbox={"facecolor": "white", "edgecolor": "0.8"})
     axes.axhline(-3.0, color="0.8", linewidth=0.8, zorder=0)
@@ -219,7 +295,7 @@ def plot_response(runs, circuits, path):
     axes.grid(True, color="0.9")
     axes.legend(loc="lower left", fontsize=7)
     finish(figure, axes, f"Frequency response at {dcgain.conditions()}",
-           captions([dcgain, thd, response], circuits), path)
+           captions([dcgain, thd, response], circuits, model_run), path)
 
 
 def plot_spectrum(runs, circuits, path):
@@ -303,13 +379,35 @@ def plot_wakeup(runs, circuits, path):
     finish(figure, top, title, captions([wakeup], circuits), path)
 
 
+def judge_count(path):
+    """The judge's count against time, and when done rose with the count there, from the run's VCD."""
+    trace = judge_trace(path)
+    times = np.array([time for time, _, _ in trace])
+    counts = np.array([np.nan if count is None else count for _, _, count in trace], dtype=float)
+    rises = [(time, count) for time, done, count in trace if done == "1"]
+    if not rises:
+        return times, counts, None, None
+    return times, counts, *rises[0]
+
+
 def plot_selftest(runs, circuits, path, shown=4):
     selftest = runs["selftest"]
-    table = selftest.table()
+    stop_run = selftest.figure("stop_us") * 1e-6
+    # linearize carries the table on past the run's stop
+    table = up_to(selftest.table(), stop_run)
     precharge_count(table, expected_after_release=1)
     t, q, test, v1d = need(table, "time", "q", "test", "v1d")
     vdd = float(np.max(test))
     t_test = edge_time(t, test, vdd / 2, True, 0.0)
+
+    # judge
+    times, counts, t_done, count_done = judge_count(selftest.folder / "judge.vcd")
+    done = selftest.figure("done") > 0.5
+    if done != (t_done is not None):
+        raise RunError(f"{selftest.log} has done = {done:d} but judge.vcd disagrees")
+    if done and count_done != selftest.figure("count"):
+        raise RunError(f"{selftest.log} has count = {selftest.figure('count'):.0f} "
+                       f"but judge.vcd has {count_done} at done")
 
     # decisions read late in phi1, as the post reads them
     instants = measure.sample_instants(t_test, t[-1], T_CLOCK, PHI1_READ)
@@ -323,7 +421,10 @@ def plot_selftest(runs, circuits, path, shown=4):
     window = (t >= start) & (t <= stop)
     shown_instants = (instants >= start) & (instants <= stop)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=(2, 1))
+    figure, (top, bottom, judge) = plt.subplots(3, 1, figsize=(SIZE[0], 5.4), height_ratios=(2, 1, 1.4))
+    bottom.sharex(top)
+    top.tick_params(labelbottom=False)
+
     strobes, v1_strobed = sampled(table, "v1d", start, stop)
     top.plot(t[window] * 1e6, v1d[window], color="0.8", linewidth=0.5, label="continuous")
     top.plot(strobes * 1e6, v1_strobed, color="C0", linewidth=1.0, label="at the strobe, end of phi2")
@@ -334,7 +435,7 @@ def plot_selftest(runs, circuits, path, shown=4):
                 color="C1", linewidth=1.0, label="decision read in phi1")
     bottom.set_ylabel("cmp (V)")
     bottom.set_ylim(-0.1 * vdd, 1.7 * vdd)
-    bottom.set_xlabel("time (us)")
+    bottom.set_xlabel("time (us)", fontsize=8)
     bottom.legend(loc="upper right", fontsize=7, ncol=2)
     for axes in (top, bottom):
         for mark in marks:
@@ -351,12 +452,67 @@ def plot_selftest(runs, circuits, path, shown=4):
         top.annotate(f"{clocks} clocks", ((first + second) / 2 * 1e6, low), xytext=(0, 3),
                      textcoords="offset points", ha="center", fontsize=7, color="C3")
     top.set_xlim(start * 1e6, stop * 1e6)
+
+    # the whole test, with the window above shaded
+    shown_times = np.append(times, stop_run)
+    shown_counts = np.append(counts, counts[-1])
+    judge.step(shown_times * 1e6, shown_counts, where="post", color="C0", linewidth=1.0, label="judge's count")
+    judge.axvspan(start * 1e6, stop * 1e6, color="0.9", zorder=0, label="shown above")
+    judge.axvline(t_test * 1e6, color="0.5", linewidth=0.8, linestyle=":")
+    judge.annotate("test", (t_test * 1e6, 0.85), xycoords=judge.get_xaxis_transform(), xytext=(3, 0),
+                   textcoords="offset points", fontsize=7, color="0.4")
+    if done:
+        verdict = "pass" if selftest.figure("pass") > 0.5 else "fail"
+        judge.axvline(t_done * 1e6, color="C3", linewidth=0.8)
+        late = t_done > stop_run / 2
+        judge.annotate(f"done at {t_done * 1e6:.1f} us: count {count_done}, {verdict}", (t_done * 1e6, count_done),
+                       xytext=(-4 if late else 4, 4), textcoords="offset points", ha="right" if late else "left",
+                       va="bottom", fontsize=7, color="C3")
+    # a little room past the stop, where done would sit on the frame
+    judge.set_xlim(0, 1.03 * stop_run * 1e6)
+    judge.set_ylim(0, 1.35 * max(np.nanmax(counts), 1.0))
+    judge.legend(loc="lower right", fontsize=7)
+    judge.set_xlabel("time (us)")
+    judge.set_ylabel("count (clocks)")
+    judge.grid(True, color="0.9")
+
     title = (f"Test mode: {selftest.figure('period_clocks'):.2f} clocks a period ({selftest.figure('fosc_khz'):.2f} kHz) "
              f"over {selftest.figure('periods'):.0f} periods, {selftest.figure('periods_off'):.0f} off")
     finish(figure, top, title, captions([selftest], circuits), path)
 
 
-DRAW = {"response": plot_response, "spectrum": plot_spectrum, "wakeup": plot_wakeup, "selftest": plot_selftest}
+def plot_noise(runs, circuits, path):
+    model_run = runs["model"]
+    total = model_run.figure("noise_uvrms")
+    paths = {label: model_run.figure(f"noise_{name}_uvrms") for name, label in NOISE_PATHS.items()}
+    # The figures are printed to six digits, so their squares add up to the total well within 0.1 %.
+    summed = np.sqrt(sum(value ** 2 for value in paths.values()))
+    if abs(summed - total) > 1e-3 * total:
+        raise RunError(f"{model_run.folder}: the paths add up to {summed:.2f} uV rms, not noise_uvrms = {total:.2f}, "
+                       f"so the model has a path that the plot does not know")
+    shares = {label: 100 * (value / total) ** 2 for label, value in paths.items()}
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    labels = list(shares)
+    positions = np.arange(len(labels))
+    bars = axes.barh(positions, [shares[label] for label in labels], color="C0", height=0.6)
+    for bar, label in zip(bars, labels):
+        axes.annotate(f"{shares[label]:.1f} %, {paths[label]:.1f} uV", (bar.get_width(), bar.get_y() + 0.3),
+                      xytext=(3, 0), textcoords="offset points", va="center", fontsize=7)
+    axes.set_yticks(positions, labels, fontsize=8)
+    axes.invert_yaxis()
+    axes.set_xlim(0, 1.3 * max(shares.values()))
+    axes.set_xlabel("share of the output noise power (%), and each path in uV rms")
+    axes.grid(True, axis="x", color="0.9")
+    axes.set_axisbelow(True)
+    low, high = model.BAND
+    title = (f"Output noise by path at {model_run.conditions()}: {total:.1f} uV rms, "
+             f"{low:.0f} Hz to {high * 1e-3:.0f} kHz")
+    finish(figure, axes, title, captions([], circuits, model_run, "Estimated by the model, not simulated"), path)
+
+
+DRAW = {"response": plot_response, "spectrum": plot_spectrum, "wakeup": plot_wakeup, "selftest": plot_selftest,
+        "noise": plot_noise}
 
 
 def main(argv=None):
@@ -378,7 +534,7 @@ def main(argv=None):
         arguments.out.mkdir(parents=True, exist_ok=True)
         for plot in wanted:
             DRAW[plot](runs, circuits, arguments.out / OUTPUTS[plot])
-    except (RunError, WaveformError) as error:
+    except (RunError, WaveformError, BlockError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

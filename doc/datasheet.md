@@ -113,6 +113,11 @@ as the SAR would sample it, over two coherent periods of the 20 kHz tone:
 
 ![Output spectrum at tt](ludra_thd_spectrum.png)
 
+The output noise by path at tt, the model's estimate (the OTA's .noise and every capacitor's kT/C
+through each path's noise gain, with the sampling fold-over):
+
+![Output noise by path at tt](ludra_noise.png)
+
 ## Power-down and wake-up
 
 With en low every branch is cut and the clocks stop, and the integrators are held precharged: the
@@ -123,6 +128,23 @@ filter starts from zero differential state with the OTA inputs already at their 
 (wakeup.wake_us, CI 35c63dc, extracted).
 
 ![Wake-up from enable at tt](ludra_wakeup.png)
+
+bok is a latch, set when three checks pass together for about 300 ns and cleared while en is low
+or the reference current is missing:
+
+| check | passes when |
+|---|---|
+| reference current | a half unit of the ibias mirror (1.25 uA) pulls nobias below a weak pull-up |
+| vcm buffer | its input pair carries 15% to 85% of its tail, so the buffer no longer slews |
+| vcmi buffer | its input pair is balanced within 10% (2.25 to 2.75 uA of 5 uA) |
+
+The vcmi check does most of the work. While the precharge is on, about 20 pF of integrating
+capacitors tie vcm to vcmi, so as long as vcm moves the vcmi buffer carries the current and bok
+stays low. That holds through a supply ramp too, where vcm follows vdd/2. The window references
+go off about 300 ns after bok is set, so the detector adds about 0.3 uA in operation. At release
+the OTA input common mode is within @@VICM mV of its settled level at every corner, also with
+ibias arriving 5 us after en (wakeup.vicm_err_mv and wakeup_late.vicm_err_mv, @@CI, int1
+extracted).
 
 The same sequence runs after a supply ramp with en already high, because the ready count is
 cleared while the bias is not valid.
@@ -146,10 +168,12 @@ lim_hi. Its timing from the rise of test:
 |---|---|
 | release of the clear, through a two-stage synchroniser on clk | 2 clocks |
 | cmp through two flip-flops | 2 clocks |
-| wait from the first synchronised rising edge of cmp | 1 period |
+| first edge: the release itself, as the decision starts high | |
+| wait for the oscillation's first rising edge | about 51 clocks after test |
 | count | 16 periods |
-| done after test rises, healthy part (46 clocks a period) | about 28 + 17 x 46 = 810 clocks (405 us) |
-| time-out, done with pass low | 2,048 clocks |
+| done after test rises, healthy part (46 clocks a period) | 787 clocks (393.5 us), selftest at tt, @@CI |
+| done at the window's upper edge (48 clocks a period) | about 51 + 16 x 48 = 819 clocks |
+| time-out, done with pass low | 2,048 clocks after the release |
 
 The nominal count is 16 x 46 = 736, and the default window of 704 to 768 accepts 44 to 48 clocks
 a period. pass is high when lim_lo <= count <= lim_hi. The verdict is read while test is high,

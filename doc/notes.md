@@ -314,6 +314,34 @@ schematic simulations at tt unless a corner is named.
   had come from the other listed cells; the configuration now names their files in the cell's
   schematic list.
 
+## Judge (ludra_judge)
+
+- **pass read as 1.8.** The selftest deck first wrote `let pass_end = v(pass)[last] > 0.8`, and
+  ngspice took `>` as a redirection: pass_end held the pin's voltage, and a file named 0.8 held the
+  output. Fix: the comparison operator `gt`, for pass and done.
+- **The first edge at the release.** The comparator's decision starts high (its preset for the
+  first phi1 of a test), so the judge's synchroniser, cleared to 0 while test is low, sees a
+  rising edge as soon as the clear is released, a few clocks after test, not at the oscillation's
+  first rise. The judge counts no clock for its first edge and waits one period before it counts,
+  so the count still covers 16 whole periods (736 clocks at 46), and done rises 787 clocks after
+  test at 46 clocks (selftest at tt), earlier than the plan's 28 + 17 x 46 clocks.
+
+- **Clock buffers ahead of the clock gate.** With the gate written as a latch and an AND gate,
+  the stock flow built its clock tree from clk: the routed judge of the flow bench held eight
+  clkbuf_16 on clk ahead of the gate, five in the tree and three as delay buffers, and 78 hold
+  delay cells. Taken as the kit's transistors (a copy of `make judge`'s netlist writer on the
+  flow's final netlist, a deck outside the benches), it drew 3.42 uA at ff, 1.98 V and 125 C
+  with test low and the clock running, more than the 3 uA allowed for the whole IP, while the
+  synthesised netlist, which has no tree, drew 0.24 uA. Fix: the kit's integrated clock gate
+  (dlclkp_1) in synthesis, so clk reaches one cell and the tree starts behind the gate; the RTL
+  simulation keeps the latch and the AND gate. The routed judge then draws 0.57 uA in the same
+  deck and the synthesised one 0.28 uA. The supply bench holds the synthesised netlist, so its
+  power-down figure leaves out about 0.3 uA of clock tree.
+- **Hold buffers for a clock uncertainty.** The 0.5 ns clock uncertainty applied to hold as well
+  as setup, and the flow inserted 78 delay cells (dlygate4sd3_1) to meet it, all of it leakage
+  for a judge that idles. Fix: the uncertainty applies to setup only, and the 5% derate stays on
+  both. The flow bench then gave a hold slack of 0.13 ns and one delay cell.
+
 ## Simulation
 
 - **Latches flipped across a clock edge at trtol 10.** With the hand-written clock generator the
@@ -512,3 +540,15 @@ schematic simulations at tt unless a corner is named.
   and gave the same figures. Cause: the eight selftest runs, 18,174 of its 28,656 CPU-seconds,
   fill the cores, and on that machine each took a third more than before (2,199 against 1,645
   CPU-seconds at tt). No fix is kept: the three attempts above at a cheaper test-mode run failed.
+- **The judge's bridges doubled the test-mode run (fixed).** With ludra_judge in d_cosim the
+  selftest run at tt took 3,887 CPU-seconds and 1,678,678 Newton iterations, about twice the deck
+  without the judge. Any A device did it: in copies of the deck a lone dac_bridge fed by a
+  constant, a d_source clock, or the adc_bridge with d_cosim and no dac_bridge each doubled the
+  time points (40 us of the deck: about 149,000 Newton iterations against 68,000), and the
+  bridges' delays made no difference. Cause: ngspice lowers trtol from 7 to
+  1 in a deck that holds an A device and prints "Reducing trtol to 1 for xspice 'A' devices"; a
+  deck of one RC and a pulse, 20 us, gave 1,246 time points alone and 1,454 with an unconnected
+  d_pulldown and d_inverter, with a gain code model, or with trtol = 1, and `.option trtol=7`
+  does not undo it. Fix: `set xtrtol=7` in the selftest deck's control block, so the deck keeps
+  the truncation tolerance of every other bench (1,246 points in the RC deck); the bench fails
+  when ngspice does not report "Override trtol to 7".
