@@ -57,15 +57,17 @@ vi2n v2n o2n dc 0 ac 0
 ii2p 0 v2p dc 0 ac 0
 ii2n 0 v2n dc 0 ac 0
 
-* DC paths of the frozen phase, each through 1 Gohm
-ed1p k1p vcmi v1p vcm 1
-ed1n k1n vcmi v1n vcm 1
+* DC paths of the frozen phase, each through 1 Gohm. The summing nodes take only the outputs'
+* differential level: carrying their common mode as well let the DC solution hold an input pair cut
+* off, with its summing node near 1.3 V and the outputs near the rail, in phi1 at ss_cold.
+ed1p k1p vcmi vol='(v(v1p)-v(v1n))/2'
+ed1n k1n vcmi vol='(v(v1n)-v(v1p))/2'
 rd1p k1p xi1.gp 1g
 rd1n k1n xi1.gn 1g
 ec1 c1 xi1.vcmb vol='(v(v1p)+v(v1n))/2-v(vcm)'
 rc1 c1 xi1.cmc 1g
-ed2p k2p vcmi v2p vcm 1
-ed2n k2n vcmi v2n vcm 1
+ed2p k2p vcmi vol='(v(v2p)-v(v2n))/2'
+ed2n k2n vcmi vol='(v(v2n)-v(v2p))/2'
 rd2p k2p xi2.hp 1g
 rd2n k2n xi2.hn 1g
 ec2 c2 xi2.vcmb vol='(v(v2p)+v(v2n))/2-v(vcm)'

@@ -192,4 +192,9 @@ wiring. The rest of the filter is not drawn yet. At tt the extracted wiring move
 
 ## Not built
 
-A programmable corner frequency and a fourth-order version of the channel are later work.
+The rest of the filter (ludra_int2, ludra_bias, ludra_clkgen, ludra_comp and the top level) is not
+drawn, and its figures come from the schematic with ludra_int1 extracted. The judge is placed and
+routed by the stock flow as a block on its own, not beside the analog core. The supply testbench
+holds the judge's synthesised netlist, without the clock tree that the flow adds behind the clock
+gate; in a deck outside the testbenches that tree added about 0.3 uA at ff, 1.98 V and 125 C. A
+programmable corner frequency and a fourth-order version of the channel are later work.

@@ -262,6 +262,17 @@ schematic simulations at tt unless a corner is named.
 - **KLU taken back.** With the static flip-flops, the same 20 us ran in 34.7 CPU-seconds with KLU
   against 48.8 without. KLU is in the configuration's options again.
 
+- **A false operating point in the loop bench.** With the 40 um2 sinks the loops bench at
+  ss_cold found, in phi1, a DC solution with OTA1's summing nodes near 1.3 V, its input pair cut
+  off and its outputs near 1.3 to 1.5 V, reached through ngspice's transient fallback after gmin
+  and source stepping failed, so the loop gain stayed below unity and no row got a value there
+  (CI run of 0c4af2a). Cause: the frozen phase's DC paths carried the outputs' common mode into
+  the summing nodes, which made a cut-off pair hold itself. Nodesets near the operating levels
+  only moved the failure. Fix: the DC paths carry only the differential level, so the summing
+  nodes' common mode sits at vcmi; ss_cold then converges without the fallback, and at tt, ss_hot
+  and ff_hot the four phase margins moved by at most 0.12 deg. ff_hot still reaches its point only
+  through the transient fallback, at the right levels (outputs within 15 mV of vcm).
+
 ## Layout of the first integrator (ludra_int1)
 
 - **Latch-up rules.** With well taps only at the ends of each well zone, the middle of long zones
