@@ -128,7 +128,8 @@ so, and the part stands on the pending list (signoff/pending).
        edges instead of a pulse's corners, which cost 2.7 times the time points, in every
        whole-filter bench but the test-mode deck, which keeps the pulse (design notes,
        Simulation). Three attempts to bring the test-mode deck to half its CPU time failed
-       (R23). The whole CI is not yet shown within 45 minutes (README, Run times).
+       (R23). The run of `.ci/run` on 9df44ce took 2,562 s (42.7 minutes) with the model, the
+       judge and its flow (README, Run times).
      - Each bench prints cpu_s; the README's run-time table and the CI log's wall time.
    * - R13
      - Flip-flops that a long time step, a looser tolerance or KLU could flip raised an unbidden
@@ -187,15 +188,15 @@ so, and the part stands on the pending list (signoff/pending).
        model's noise fault would too if the model took OTA1 from the layout.
      - minor
      - Three cascode slips in ludra_ota aimed at pm_ota2, which the second OTA, simulated from its
-       schematic, carries. In the fault run of `.ci/run` on @@RUN at tt: both folding cascodes
-       ten times wider and longer gave @@AREA deg, ten times wider and six times longer @@WIDE
-       deg, both caught; both 10 um long gave @@LEN deg against @@PM2 without, not caught, and
+       schematic, carries. In the fault run of `.ci/run` on 9df44ce at tt: both folding cascodes
+       ten times wider and longer gave 19.7 deg, ten times wider and six times longer 44.7
+       deg, both caught; both 10 um long gave 71.6 deg against 88.3 without, not caught, and
        that case stands on the pending list as a miss. The model's fault
        (tests/faults/ota_sink_small.patch) draws the OTA's NMOS sinks at W 5.06 um, L 0.79 um
        instead of W 16 um, L 2.5 um, a slip of the area that carries most of the flicker noise,
        in the ludra_ota leaf, which every block run of the model bench takes.
      - The faults check of signoff/ludra.toml: the sink slip raised the model's noise_uvrms to
-       @@SINKNOISE uVrms against at most 200 in the fault run of @@RUN, caught.
+       268.8 to 330.3 (301.9 at tt) uVrms against at most 200 in the fault run of 9df44ce, caught.
    * - R18
      - The selftest run ends before the judge can decide on a period at the window's edge.
      - serious
@@ -208,7 +209,7 @@ so, and the part stands on the pending list (signoff/pending).
        after test. The model's block runs go into the four
        corner runs only.
      - The selftest bench, rows selftest_pass (every corner) and selftest_mismatch (four
-       samples): @@STOPS. The logic bench's window-edge cases decide a 48-clock period (pass,
+       samples): pass, a count of 736 and periods_off 0 at the four corners, pass with counts of 720 to 736 over the four samples, every run stopped by 411.8 us in the CI run of 9df44ce. The logic bench's window-edge cases decide a 48-clock period (pass,
        768) and a 44-clock one (pass, 704) in Icarus.
    * - R19
      - A supply ramp with en high left the ready chain in whatever state the ramp gave it.
@@ -223,12 +224,12 @@ so, and the part stands on the pending list (signoff/pending).
        cells (182 cells) and writes them as the kit's transistor-level subcircuits
        (tools/judge_netlist.py), which the supply bench simulates in place of the judge, with the
        filter's clock running and test low. No hvt header: at ff_hot the whole IP drew
-       @@IPD uA in power-down with the judge, against 0.079 uA without it in the CI run of
-       35c63dc, so the judge's share is about @@JUDGEIPD uA, below the 1 uA that would call for
+       0.306 uA in power-down with the judge, against 0.079 uA without it in the CI run of
+       35c63dc, so the judge's share is about 0.23 uA, below the 1 uA that would call for
        the header. The clock tree that the stock flow adds is not in that netlist: in a deck
        outside the benches the routed judge drew 0.57 uA at ff, 1.98 V and 125 C, once the kit's
        clock gate put the tree behind the gate, and 3.42 uA before (design notes, Judge).
-     - Row i_powerdown (supply.ipd_ua at ff_hot) with the judge's cells, in the CI run of @@RUN.
+     - Row i_powerdown (supply.ipd_ua at ff_hot) with the judge's cells, in the CI run of 9df44ce.
    * - R21
      - The crossings were not the specification's.
      - minor
@@ -297,7 +298,7 @@ so, and the part stands on the pending list (signoff/pending).
      - `set xtrtol=7` in the selftest deck keeps the truncation tolerance of every other bench;
        the selftest bench fails when ngspice does not report the override (design notes,
        Simulation).
-     - The selftest bench's log and cpu_s: @@XTRTOL.
+     - The selftest bench's log and cpu_s: 1,580 CPU-seconds at tt in the CI run of 9df44ce, against 3,887 in a dev run without xtrtol.
    * - R28
      - The model's output noise crossed its limit at ff_hot: 217.0 uVrms against at most 200,
        with 191.5 to 198.7 at the other corners. The OTA's NMOS sinks carried 97.6% of its
@@ -305,6 +306,6 @@ so, and the part stands on the pending list (signoff/pending).
      - serious
      - Sinks of W 16 um and L 2.5 um (40 um2 against 21 um2) with their vcmb replicas at
        L 2.5 um, in ludra_ota and in the drawn first integrator (design notes, OTA and CMFB).
-     - Row noise at every corner: @@NOISE uVrms at tt, ss_cold, ss_hot and ff_hot in the CI run
-       of @@CI (model).
+     - Row noise at every corner: 151.2, 128.9, 159.2 and 176.2 uVrms at tt, ss_cold, ss_hot and ff_hot in the CI run
+       of 9df44ce (model).
 

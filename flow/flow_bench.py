@@ -51,8 +51,12 @@ def main():
 
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
                f"WORK_HOME={work}"]
+    # Under `make -j8 typical` the outer make's jobserver would reach the stock flow's make through
+    # MAKEFLAGS and run its steps in parallel, which its rules do not allow for.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with open(folder / "flow.log", "w") as log:
-        ran = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+        ran = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
     if ran.returncode != 0:
         fail(f"make exited with {ran.returncode} (flow.log)")
 

@@ -79,32 +79,37 @@ ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low).
 ## Electrical characteristics
 
 The min and max columns are the least and greatest figure over the four corners, with the corner
-in parentheses, and typical is tt. Each row names its testbench figure, the run and the view. "CI
-35c63dc" is the run of `.ci/run` in a fresh clone of commit 35c63dc.
+in parentheses, and typical is tt. Each row names its testbench figure and the view. Every figure
+comes from the run of `.ci/run` in a fresh clone of commit 9df44ce, every row at every corner and
+mismatch sample.
 
-| parameter | min | typical | max | unit | figure, run, view |
+| parameter | min | typical | max | unit | figure, view |
 |---|---|---|---|---|---|
-| DC gain (settled outputs at +0.5 and -0.5 V) | -0.0049 (ss_cold) | 0.0033 | 0.0037 (ff_hot) | dB | dcgain.gain_db, CI 35c63dc, extracted |
-| gain at 50 kHz relative to DC | -2.954 (ss_hot) | -2.910 | -2.902 (ff_hot) | dB | response.g50k_db, CI 35c63dc, extracted |
-| THD, 20 kHz at 1 Vpp | | -89.5 | -75.9 (ss_cold) | dBc | thd.thd_dbc, CI 35c63dc, extracted |
-| wake-up from enable to within 1 mV, 0.5 V input | | 31.7 | 34.2 (ss_cold) | us | wakeup.wake_us, CI 35c63dc, extracted |
-| start-up after the supply ramp | | 24.7 | 28.7 (ff_hot) | us | startup.ready_us, CI 35c63dc, extracted |
-| active supply current | | 164.7 | | uA | supply.iactive_ua, CI 35c63dc, extracted, tt only |
-| power-down supply current | | | 0.079 (ff_hot) | uA | supply.ipd_ua, CI 35c63dc, extracted, ff_hot only |
-| OTA1 phase margin | 85.6 (ff_hot) | 86.1 | | deg | loops.pm1_deg, CI 35c63dc, extracted |
-| OTA2 phase margin | 87.7 (ff_hot) | 88.4 | | deg | loops.pm2_deg, CI 35c63dc, extracted |
-| test-mode period | 46 | 46 | 46 | clocks | selftest.period_clocks, CI 35c63dc, extracted |
-| test-mode frequency | 43.48 | 43.48 | 43.48 | kHz | selftest.fosc_khz, CI 35c63dc, extracted |
-| output offset, untrimmed | | | | mV | dcgain.offset_mv <!-- to be filled from the CI run --> |
-| integrated output noise, 1 Hz to 50 kHz (estimate) | | | | uVrms | model <!-- to be filled from the CI run --> |
-| test-mode frequency, model against transistors | | | | % | selftest.fosc_err_pct, model <!-- to be filled from the CI run --> |
-| self-test verdict of a healthy part (done, pass) | | | | | selftest pass flag, extracted <!-- to be filled from the CI run --> |
+| DC gain (settled outputs at +0.5 and -0.5 V) | -0.0040 (ss_cold) | 0.0037 | 0.0037 (tt) | dB | dcgain.gain_db, extracted |
+| gain at 50 kHz relative to DC | -2.955 (ss_hot) | -2.909 | -2.904 (ff_hot) | dB | response.g50k_db, extracted |
+| THD, 20 kHz at 1 Vpp | | -83.4 | -78.9 (ff_hot) | dBc | thd.thd_dbc, extracted |
+| wake-up from enable to within 1 mV, 0.5 V input | | 31.2 | 32.2 (ss_cold) | us | wakeup.wake_us, extracted |
+| start-up after the supply ramp | 23.7 (ff_hot) | 24.7 | 26.7 (ss_cold) | us | startup.ready_us, extracted |
+| active supply current | | 164.7 | | uA | supply.iactive_ua, extracted, tt only |
+| power-down supply current, with the judge | | | 0.306 (ff_hot) | uA | supply.ipd_ua, extracted with the judge's synthesised cells, ff_hot only |
+| OTA1 phase margin | 85.5 (ff_hot) | 86.0 | 87.6 (ss_cold) | deg | loops.pm1_deg, extracted |
+| OTA1 phase margin, drawn integrator alone | 85.5 (ff_hot) | 86.0 | 87.6 (ss_cold) | deg | int1_loops pm1_deg, ludra_int1 extracted alone |
+| OTA2 phase margin | 87.6 (ff_hot) | 88.3 | 90.9 (ss_cold) | deg | loops.pm2_deg, extracted |
+| integrated output noise, 1 Hz to 50 kHz (estimate) | 128.9 (ss_cold) | 151.2 | 176.2 (ff_hot) | uVrms | model.noise_uvrms, model |
+| output offset, untrimmed | | | 10.8 | mV | dcgain.offset_mv, 3 sigma of six samples at tt, extracted |
+| test-mode period | 46 | 46 | 46 | clocks | selftest.period_clocks, extracted |
+| test-mode frequency | 43.48 | 43.48 | 43.48 | kHz | selftest.fosc_khz, extracted |
+| test-mode frequency, model against transistors | 0 | 0 | 0 | % | selftest.fosc_err_pct, model |
+| self-test count of a healthy part, 16 periods | 736 | 736 | 736 | clocks | selftest.count, extracted with the judge's RTL |
+| self-test verdict of a healthy part | pass | pass | pass | | selftest.pass, extracted with the judge's RTL |
 
-Over the six mismatch samples at tt the same run gave a DC gain of -0.0015 to 0.0065 dB, a gain at
-50 kHz of -2.925 to -2.906 dB and a THD of -90.9 to -82.3 dBc. Over four mismatch samples in test
-mode the period was 45 to 46 clocks, with no period more than one clock from the median.
+Over the six mismatch samples at tt the same run gave a DC gain of 0.0020 to 0.0073 dB, a gain at
+50 kHz of -2.921 to -2.909 dB and a THD of -88.2 to -84.3 dBc. Over four mismatch samples in test
+mode the period was 45 to 46 clocks, with no period more than one clock from the median, and the
+judge passed each (counts of 720 to 736).
 
-The frequency response at tt, with the transistor figures over the ideal response of the unit set:
+The frequency response at tt, with the transistor figures over the model's curve (the model's
+parameters from the block runs at tt):
 
 ![Frequency response at tt](ludra_response.png)
 
@@ -124,8 +129,9 @@ With en low every branch is cut and the clocks stop, and the integrators are hel
 OTA-side plates sit at vcmi (about 0.45 V) and the outputs at vcm. ibias and en can come in either
 order. Once en is high and the reference current flows, ludra_bias raises bok when vcm and vcmi
 have settled. The clock generator releases the precharge two to three clocks after bok, so the
-filter starts from zero differential state with the OTA inputs already at their operating level. A 0.5 V differential input then settles to within 1 mV in 31.7 us at tt
-(wakeup.wake_us, CI 35c63dc, extracted).
+filter starts from zero differential state with the OTA inputs already at their operating
+level. A 0.5 V differential input then settles to within 1 mV in 31.2 us at tt and 32.2 us at
+worst (wakeup.wake_us, extracted).
 
 ![Wake-up from enable at tt](ludra_wakeup.png)
 
@@ -142,8 +148,8 @@ The vcmi check does most of the work. While the precharge is on, about 20 pF of 
 capacitors tie vcm to vcmi, so as long as vcm moves the vcmi buffer carries the current and bok
 stays low. That holds through a supply ramp too, where vcm follows vdd/2. The window references
 go off about 300 ns after bok is set, so the detector adds about 0.3 uA in operation. At release
-the OTA input common mode is within @@VICM mV of its settled level at every corner, also with
-ibias arriving 5 us after en (wakeup.vicm_err_mv and wakeup_late.vicm_err_mv, @@CI, int1
+the OTA input common mode is within 12.7 mV of its settled level at every corner, also with
+ibias arriving 5 us after en (wakeup.vicm_err_mv and wakeup_late.vicm_err_mv,
 extracted).
 
 The same sequence runs after a supply ramp with en already high, because the ready count is
@@ -157,9 +163,26 @@ strobes v1 at the end of phi2, and in the next phi1 its decision switches the in
 trefp and trefn straight or crossed. The feedback is positive, so the biquad settles into a relay
 oscillation whose period is a whole number of clocks. The ideal loop gives 46 clocks (43.5 kHz),
 and a shift of the pole frequency by 2% moves the period by about one clock. At tt v1 swings
-703 mV and v2 568 mV peak, differential (selftest.amp_mv and amp2_mv, CI 35c63dc, extracted).
+703 mV and v2 568 mV peak, differential (selftest.amp_mv and amp2_mv, extracted).
 
 ![Test-mode oscillation at tt](ludra_selftest.png)
+
+Every test-mode run of the CI run of 9df44ce (extracted, the judge's RTL in d_cosim):
+
+| run | pass | count | period (clocks) | fosc (kHz) | periods off | model's fosc error (%) | v1, v2 peak (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 736 | 46 | 43.48 | 0 | 0 | 703, 568 |
+| ss_cold | 1 | 736 | 46 | 43.48 | 0 | 0 | 701, 567 |
+| ss_hot | 1 | 736 | 46 | 43.48 | 0 | 0 | 696, 565 |
+| ff_hot | 1 | 736 | 46 | 43.48 | 0 | 0 | 705, 570 |
+| tt, sample 1 | 1 | 720 | 45 | 44.44 | 0 | | 703, 569 |
+| tt, sample 2 | 1 | 731 | 45 to 46 | 43.80 | 0 | | 704, 569 |
+| tt, sample 3 | 1 | 736 | 46 | 43.48 | 0 | | 703, 568 |
+| tt, sample 4 | 1 | 728 | 45 to 46 | 43.99 | 0 | | 703, 569 |
+
+The model's block runs go into the corner runs only, where model_fosc is judged. Over 1,000
+capacitor mismatch draws at each corner the model's test loop stays at 46 clocks, so no healthy
+part falls outside the default window (doc/records.md).
 
 The judge counts clocks over 16 oscillation periods and compares the count with lim_lo and
 lim_hi. Its timing from the rise of test:
@@ -171,7 +194,7 @@ lim_hi. Its timing from the rise of test:
 | first edge: the release itself, as the decision starts high | |
 | wait for the oscillation's first rising edge | about 51 clocks after test |
 | count | 16 periods |
-| done after test rises, healthy part (46 clocks a period) | 787 clocks (393.5 us), selftest at tt, @@CI |
+| done after test rises, healthy part (46 clocks a period) | 787 clocks (393.5 us), selftest at tt |
 | done at the window's upper edge (48 clocks a period) | about 51 + 16 x 48 = 819 clocks |
 | time-out, done with pass low | 2,048 clocks after the release |
 
@@ -184,9 +207,9 @@ new rise of test starts a fresh test from zero.
 
 ludra_int1 is drawn with its OTA, CMFB, switches and a common-centroid capacitor array of 14 by 15
 units inside a ring of dummy units. It passes DRC (KLayout and Magic) and LVS (netgen), and
-`signoff run signoff/ludra_int1.toml` reported an area of 98,975 um2 and 4,639 fF of extracted
-wiring. The rest of the filter is not drawn yet. At tt the extracted wiring moves the gain at
-50 kHz from -3.003 dB (schematic) to -2.910 dB.
+`signoff run signoff/ludra_int1.toml` in the CI run of 9df44ce reported an area of 100,810 um2 and
+4,665 fF of extracted wiring. The rest of the filter is not drawn yet. At tt the extracted wiring
+moves the gain at 50 kHz from -3.003 dB (schematic, an earlier run) to -2.909 dB.
 
 ![ludra_int1 layout](ludra_int1_layout.png)
 

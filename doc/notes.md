@@ -353,6 +353,12 @@ schematic simulations at tt unless a corner is named.
   for a judge that idles. Fix: the uncertainty applies to setup only, and the 5% derate stays on
   both. The flow bench then gave a hold slack of 0.13 ns and one delay cell.
 
+- **The flow bench failed under the main command.** In a fresh clone of 9df44ce `make -j8
+  typical` exited with 2: the stock flow's make stopped at once ("No rule to make target
+  2_1_floorplan.sdc"), while the same bench passed under `signoff run`. Cause: the outer make's
+  jobserver reached the stock flow's make through MAKEFLAGS and ran its steps in parallel. Fix:
+  the flow bench starts the stock flow without the outer make's variables.
+
 ## Simulation
 
 - **Latches flipped across a clock edge at trtol 10.** With the hand-written clock generator the
@@ -546,11 +552,15 @@ schematic simulations at tt unless a corner is named.
   filter in test mode costs that much. The runs above were made in dev copies of the selftest
   deck at tt. Newton iterations, which do not move with the machine's load, compare the short
   runs; the CPU times of attempt 2 come from two full runs made side by side.
-- **CI over its 45 minutes (open).** The run of `.ci/run` in a fresh clone of 35c63dc took 3,776 s
+- **CI over its 45 minutes.** The run of `.ci/run` in a fresh clone of 35c63dc took 3,776 s
   (63 minutes) with the same whole-filter circuits and decks that took 2,978 and 3,059 s before,
   and gave the same figures. Cause: the eight selftest runs, 18,174 of its 28,656 CPU-seconds,
   fill the cores, and on that machine each took a third more than before (2,199 against 1,645
   CPU-seconds at tt). No fix is kept: the three attempts above at a cheaper test-mode run failed.
+  The run of `.ci/run` in a fresh clone of 9df44ce, with the judge, the model and the flow, took
+  2,562 s (42.7 minutes): the selftest runs stop once done rises (412 us against 439 us) and took
+  1,306 to 1,580 CPU-seconds each, 11,651 in all; the rest of the difference from 35c63dc's run
+  was not traced.
 - **The judge's bridges doubled the test-mode run (fixed).** With ludra_judge in d_cosim the
   selftest run at tt took 3,887 CPU-seconds and 1,678,678 Newton iterations, about twice the deck
   without the judge. Any A device did it: in copies of the deck a lone dac_bridge fed by a
