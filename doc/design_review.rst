@@ -128,7 +128,7 @@ so, and the part stands on the pending list (signoff/pending).
        edges instead of a pulse's corners, which cost 2.7 times the time points, in every
        whole-filter bench but the test-mode deck, which keeps the pulse (design notes,
        Simulation). Three attempts to bring the test-mode deck to half its CPU time failed
-       (R23). The run of `.ci/run` on 9df44ce took 2,562 s (42.7 minutes) with the model, the
+       (R23). The run of `.ci/run` on e7a2502 took 2,501 s (41.7 minutes) with the model, the
        judge and its flow (README, Run times).
      - Each bench prints cpu_s; the README's run-time table and the CI log's wall time.
    * - R13
@@ -188,7 +188,7 @@ so, and the part stands on the pending list (signoff/pending).
        model's noise fault would too if the model took OTA1 from the layout.
      - minor
      - Three cascode slips in ludra_ota aimed at pm_ota2, which the second OTA, simulated from its
-       schematic, carries. In the fault run of `.ci/run` on 9df44ce at tt: both folding cascodes
+       schematic, carries. In the fault run of `.ci/run` on e7a2502 at tt: both folding cascodes
        ten times wider and longer gave 19.7 deg, ten times wider and six times longer 44.7
        deg, both caught; both 10 um long gave 71.6 deg against 88.3 without, not caught, and
        that case stands on the pending list as a miss. The model's fault
@@ -196,7 +196,7 @@ so, and the part stands on the pending list (signoff/pending).
        instead of W 16 um, L 2.5 um, a slip of the area that carries most of the flicker noise,
        in the ludra_ota leaf, which every block run of the model bench takes.
      - The faults check of signoff/ludra.toml: the sink slip raised the model's noise_uvrms to
-       268.8 to 330.3 (301.9 at tt) uVrms against at most 200 in the fault run of 9df44ce, caught.
+       268.8 to 330.3 (301.9 at tt) uVrms against at most 200 in the fault run of e7a2502, caught.
    * - R18
      - The selftest run ends before the judge can decide on a period at the window's edge.
      - serious
@@ -209,7 +209,7 @@ so, and the part stands on the pending list (signoff/pending).
        after test. The model's block runs go into the four
        corner runs only.
      - The selftest bench, rows selftest_pass (every corner) and selftest_mismatch (four
-       samples): pass, a count of 736 and periods_off 0 at the four corners, pass with counts of 720 to 736 over the four samples, every run stopped by 411.8 us in the CI run of 9df44ce. The logic bench's window-edge cases decide a 48-clock period (pass,
+       samples): pass, a count of 736 and periods_off 0 at the four corners, pass with counts of 720 to 736 over the four samples, every run stopped by 411.8 us in the CI run of e7a2502. The logic bench's window-edge cases decide a 48-clock period (pass,
        768) and a 44-clock one (pass, 704) in Icarus.
    * - R19
      - A supply ramp with en high left the ready chain in whatever state the ramp gave it.
@@ -229,7 +229,7 @@ so, and the part stands on the pending list (signoff/pending).
        the header. The clock tree that the stock flow adds is not in that netlist: in a deck
        outside the benches the routed judge drew 0.57 uA at ff, 1.98 V and 125 C, once the kit's
        clock gate put the tree behind the gate, and 3.42 uA before (design notes, Judge).
-     - Row i_powerdown (supply.ipd_ua at ff_hot) with the judge's cells, in the CI run of 9df44ce.
+     - Row i_powerdown (supply.ipd_ua at ff_hot) with the judge's cells, in the CI run of e7a2502.
    * - R21
      - The crossings were not the specification's.
      - minor
@@ -298,7 +298,7 @@ so, and the part stands on the pending list (signoff/pending).
      - `set xtrtol=7` in the selftest deck keeps the truncation tolerance of every other bench;
        the selftest bench fails when ngspice does not report the override (design notes,
        Simulation).
-     - The selftest bench's log and cpu_s: 1,580 CPU-seconds at tt in the CI run of 9df44ce, against 3,887 in a dev run without xtrtol.
+     - The selftest bench's log and cpu_s: 1,544 CPU-seconds at tt in the CI run of e7a2502, against 3,887 in a dev run without xtrtol.
    * - R28
      - The model's output noise crossed its limit at ff_hot: 217.0 uVrms against at most 200,
        with 191.5 to 198.7 at the other corners. The OTA's NMOS sinks carried 97.6% of its
@@ -307,5 +307,5 @@ so, and the part stands on the pending list (signoff/pending).
      - Sinks of W 16 um and L 2.5 um (40 um2 against 21 um2) with their vcmb replicas at
        L 2.5 um, in ludra_ota and in the drawn first integrator (design notes, OTA and CMFB).
      - Row noise at every corner: 151.2, 128.9, 159.2 and 176.2 uVrms at tt, ss_cold, ss_hot and ff_hot in the CI run
-       of 9df44ce (model).
+       of e7a2502 (model).
 

@@ -45,7 +45,7 @@ oscillates at 46 clocks.
 
 ## Results
 
-All figures come from one run of `.ci/run` in a fresh clone of commit 9df44ce, every row at every
+All figures come from one run of `.ci/run` in a fresh clone of commit e7a2502, every row at every
 corner and mismatch sample. "int1 extracted" is the whole filter with ludra_int1 from its
 extracted layout and every other block from its schematic, which is how every whole-filter
 testbench runs. "Extracted" is ludra_int1 alone from its layout. "Model" is the Python model with
@@ -87,9 +87,10 @@ all four test-mode samples with periods of 45 to 46 clocks (counts 720 to 736) a
 the untrimmed output offset is 10.8 mV at three sigma. The flow figures are the worst over the
 slow and fast Liberty corners, and the logic and flow rows are judged once. The stretch rows
 thd_stretch (at most -66 dBc) and wake_up_stretch (at most 40 us) are met, at -78.9 dBc and
-32.2 us at their worst corners. Per-run figures of the test mode are in the datasheet. int1_pm_ota1 comes from
-benches/int1_loops.sp, a loop bench of the extracted ludra_int1 alone with its next stage and its
-bias built in the deck, and pm_ota1 from the whole-filter loops bench: both gave 85.97 deg at tt.
+32.2 us at their worst corners. Per-run figures of the test mode are in the datasheet.
+int1_pm_ota1 comes from benches/int1_loops.sp, a loop bench of the extracted ludra_int1 alone with
+its next stage and its bias built in the deck, and pm_ota1 from the whole-filter loops bench: both
+gave 85.97 deg at tt.
 
 The model beside the transistors, in the same run, as a check of the model outside the rows:
 
@@ -122,10 +123,12 @@ make test            # the tests of the measurement code, the model and the plot
 
 Both install the Python packages of requirements.txt first; `make typical` draws ludra_int1 and
 writes the judge as the kit's cells first. Each bench writes to its own folder under
-build/typical/ and ends with a line per row. In a fresh clone of 9df44ce with an empty HOME, on
-this machine of 8 cores, `make -j8 typical` ran 1,397 s (23.3 minutes) and exited with 2, as the
-flow bench failed under make (design notes, Judge; fixed since). The selftest run at tt, all on
-one core, is the main command's whole wall time, so it does not finish within 15 minutes.
+build/typical/ and ends with a line per row. In a fresh clone of e7a2502 with an empty HOME, on
+this machine of 8 cores, `make -j8 typical` took 1,510 s (25.2 minutes) and exited with 0, every
+row at tt met. Every bench but selftest was done within 316 s (supply the last); the selftest run
+at tt, 1,496 CPU-seconds on one core, is the rest of the wall time, so the main command does not
+finish within the 15 minutes that it is to take. An earlier try, in a fresh clone of 9df44ce, ran
+1,397 s and exited with 2, as the flow bench failed under make (design notes, Judge).
 
 Other jobs: `make signoff` runs both sign-offs as CI does, `make bench B=thd C=ss_cold` one bench
 at one corner, `make records` the model's long records (doc/records.md), `make plots` the
@@ -144,9 +147,10 @@ prints with its reasons.
 The specification's limits are in signoff/ludra.limits.toml and signoff/ludra_int1.limits.toml,
 equal copies of the locked files. signoff/ludra.toml lists the cells (ludra_int1 with its
 layout), benches and faults and adds the project's own rows (tg_ron_swing, vicm_release,
-vicm_release_late, selftest_periods and selftest_periods_mismatch). The planted faults are three cascode slips in ludra_ota aimed at pm_ota2, a slip of the OTA's
-NMOS sinks aimed at the model's noise, a judge that counts 15 periods aimed at the logic bench, and
-a layout slip of ludra_int1 caught by LVS. In the fault run of `.ci/run` on 9df44ce the sink slip
+vicm_release_late, selftest_periods and selftest_periods_mismatch). The planted faults are three
+cascode slips in ludra_ota aimed at pm_ota2, a slip of the OTA's NMOS sinks aimed at the model's
+noise, a judge that counts 15 periods aimed at the logic bench, and
+a layout slip of ludra_int1 caught by LVS. In the fault run of `.ci/run` on e7a2502 the sink slip
 raised the model's noise to 268.8 to 330.3 uVrms over the corners, the 15-period judge gave 37
 failures in the logic bench, and the cascode slips ten times wider and longer
 (ota_cascode_area) and ten times wider and six times longer (ota_cascode_wide) brought pm_ota2 to
@@ -158,29 +162,30 @@ PASS for ludra_int1 and SIGNOFF OPEN for the whole filter.
 ## Run times
 
 Each whole-filter bench prints its simulated time and the CPU time of its run (cpu_s). CPU
-seconds in the CI run of 9df44ce, eight runs sharing the eight cores:
+seconds in the CI run of e7a2502, eight runs sharing the eight cores:
 
 | bench | simulated | CPU s at tt | CPU s, all runs |
 |---|---|---|---|
-| selftest | 412 us, stopped once done rises | 1,580 | 11,651 (8 runs) |
-| thd | 145 us | 226 | 2,191 (10) |
-| response | 100 us | 132 | 1,506 (10) |
-| dcgain | 85 us | 120 | 1,228 (10) |
-| supply, with the judge's cells | 60 us | 336 | 652 (2) |
-| startup | 80 us | 137 | 581 (4) |
-| wakeup | 80 us | 105 | 445 (4) |
-| wakeup_late | 80 us | 110 | 441 (4) |
-| flow (stock OpenROAD flow) | | 140 | 140 (1) |
-| loops | AC | 20 | 127 (4) |
-| model (block runs) | | 5 | 21 (4) |
+| selftest | 412 us, stopped once done rises | 1,544 | 11,661 (8 runs) |
+| thd | 145 us | 187 | 2,006 (10) |
+| response | 100 us | 149 | 1,492 (10) |
+| dcgain | 85 us | 134 | 1,278 (10) |
+| supply, with the judge's cells | 60 us | 292 | 580 (2) |
+| startup | 80 us | 138 | 540 (4) |
+| wakeup | 80 us | 96 | 426 (4) |
+| wakeup_late | 80 us | 101 | 418 (4) |
+| flow (stock OpenROAD flow) | | 153 | 153 (1) |
+| loops | AC | 17 | 110 (4) |
+| model (block runs) | | 6 | 23 (4) |
 | logic (Icarus) | | 0.3 | 0.3 (1) |
 
-The run took 2,562 s (42.7 minutes) of wall time, within the 45 that CI is to take. The whole filter's benches took about 19,000
-CPU-seconds of it, of which the eight selftest runs took 11,651. ngspice lowers trtol from 7 to 1
-in any deck that holds an XSPICE device, which doubled the selftest run with the judge in d_cosim
-(3,887 CPU-seconds at tt in a dev run); the deck sets xtrtol back to 7, the value of every other
-bench (design notes, Simulation). The CI run of 35c63dc, before the judge, gave 2,199
-CPU-seconds for the selftest run at tt against 1,580 here; that run ran 439 us and this one stops
+The run took 2,501 s (41.7 minutes) of wall time, within the 45 that CI is to take, and the run of
+9df44ce, with the same circuits and every figure the same, 2,562 s. The whole filter's benches
+took about 18,700 CPU-seconds, of which the eight selftest runs took 11,661. ngspice lowers trtol
+from 7 to 1 in any deck that holds an XSPICE device, which doubled the selftest run with the judge
+in d_cosim (3,887 CPU-seconds at tt in a dev run); the deck sets xtrtol back to 7, the value of
+every other bench (design notes, Simulation). The CI run of 35c63dc, before the judge, gave 2,199
+CPU-seconds for the selftest run at tt against 1,544 here; that run ran 439 us and this one stops
 at 412 us, and the rest of the difference was not traced. The test-mode deck is still the long
 pole: the three recorded attempts to halve it (design notes, Simulation) failed.
 

@@ -10,7 +10,9 @@ raises done and pass.
 
 Every figure below says where it comes from. "Extracted" means the whole filter simulated with the
 first integrator (ludra_int1) from its extracted layout and every other block from its schematic,
-which is how every whole-filter testbench runs. "Model" means the Python model of the filter.
+which is how every whole-filter testbench runs. "Model" means the Python model of the filter. The
+plots are made by `make plots` from the runs of `make -j8 typical` at tt in a fresh clone of
+commit e7a2502, and each names its runs in its caption.
 
 ## Block diagram
 
@@ -80,7 +82,7 @@ ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low).
 
 The min and max columns are the least and greatest figure over the four corners, with the corner
 in parentheses, and typical is tt. Each row names its testbench figure and the view. Every figure
-comes from the run of `.ci/run` in a fresh clone of commit 9df44ce, every row at every corner and
+comes from the run of `.ci/run` in a fresh clone of commit e7a2502, every row at every corner and
 mismatch sample.
 
 | parameter | min | typical | max | unit | figure, view |
@@ -167,7 +169,7 @@ and a shift of the pole frequency by 2% moves the period by about one clock. At 
 
 ![Test-mode oscillation at tt](ludra_selftest.png)
 
-Every test-mode run of the CI run of 9df44ce (extracted, the judge's RTL in d_cosim):
+Every test-mode run of the CI run of e7a2502 (extracted, the judge's RTL in d_cosim):
 
 | run | pass | count | period (clocks) | fosc (kHz) | periods off | model's fosc error (%) | v1, v2 peak (mV) |
 |---|---|---|---|---|---|---|---|
@@ -207,7 +209,7 @@ new rise of test starts a fresh test from zero.
 
 ludra_int1 is drawn with its OTA, CMFB, switches and a common-centroid capacitor array of 14 by 15
 units inside a ring of dummy units. It passes DRC (KLayout and Magic) and LVS (netgen), and
-`signoff run signoff/ludra_int1.toml` in the CI run of 9df44ce reported an area of 100,810 um2 and
+`signoff run signoff/ludra_int1.toml` in the CI run of e7a2502 reported an area of 100,810 um2 and
 4,665 fF of extracted wiring. The rest of the filter is not drawn yet. At tt the extracted wiring
 moves the gain at 50 kHz from -3.003 dB (schematic, an earlier run) to -2.909 dB.
 

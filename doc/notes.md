@@ -557,10 +557,10 @@ schematic simulations at tt unless a corner is named.
   and gave the same figures. Cause: the eight selftest runs, 18,174 of its 28,656 CPU-seconds,
   fill the cores, and on that machine each took a third more than before (2,199 against 1,645
   CPU-seconds at tt). No fix is kept: the three attempts above at a cheaper test-mode run failed.
-  The run of `.ci/run` in a fresh clone of 9df44ce, with the judge, the model and the flow, took
-  2,562 s (42.7 minutes): the selftest runs stop once done rises (412 us against 439 us) and took
-  1,306 to 1,580 CPU-seconds each, 11,651 in all; the rest of the difference from 35c63dc's run
-  was not traced.
+  The runs of `.ci/run` in fresh clones of 9df44ce and e7a2502, with the judge, the model and the
+  flow, took 2,562 s and 2,501 s (42.7 and 41.7 minutes): the selftest runs stop once done rises
+  (412 us against 439 us) and took 1,292 to 1,558 CPU-seconds each in e7a2502's run, 11,661 in
+  all; the rest of the difference from 35c63dc's run was not traced.
 - **The judge's bridges doubled the test-mode run (fixed).** With ludra_judge in d_cosim the
   selftest run at tt took 3,887 CPU-seconds and 1,678,678 Newton iterations, about twice the deck
   without the judge. Any A device did it: in copies of the deck a lone dac_bridge fed by a
