@@ -15,20 +15,24 @@ put vcmi highest).
 | ss_passives_low | ss | low | 1.62 V | -40 C |
 | ff_passives_high | ff | high | 1.62 V | 125 C |
 
-The table comes from one run of `make crossings` on commit 3363e08 (schematic, every block as it
-is today, the hand-written clock generator and the comparator with its latch capacitors).
+The table comes from one run of `make crossings` on commit 0a76e2b (schematic, every block as it
+is today, with the OTA's 40 um2 sinks). Against the run of 3363e08, before the sinks grew, only the
+OTA's rows moved: the phase margin by -0.2 deg, the gain at the swing by -0.3 dB at the fast
+crossings, the release from power-down by up to 25 ns, and the output common mode after the
+precharge release to 8.7 mV at ff_hot_low (4.5 mV before), as the larger sink gates slow the
+common-mode loop's correction per clock.
 
 | row | limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| ota_pm (ota_ac.pm_deg) | at least 60 deg | 85.5 | 85.1 | 85.5 | 85.1 |
+| ota_pm (ota_ac.pm_deg) | at least 60 deg | 85.3 | 84.9 | 85.3 | 84.9 |
 | tg_ron_swing (tg_ron.ron_max_kohm) | at most 10 kohm | 2.71 | 0.90 | 2.71 | 0.90 |
 | clk_nonoverlap (clkgen_phases.gap_ns) | at least 0 ns | 8.89 | 7.23 | 8.89 | 7.23 |
 | clk_test_entry (clkgen_phases.tact_ok) | 1 | 1 | 1 | 1 | 1 |
 | ota_ugf (ota_ac.ugf_mhz) | | 14.3 | 9.9 | 14.3 | 9.9 |
-| ota_gain (ota_ac.dc_gain_db) | | 69.6 | 68.7 | 69.6 | 68.7 |
-| ota_gain_swing (ota_ac.gain_swing_db) | | 68.9 | 66.5 | 68.9 | 66.5 |
-| cmfb_vocm (cmfb_tran.vocm_mv) | | -2.00 | 4.48 | -1.75 | 4.13 |
-| ota_wake (ota_wake.wake_ns) | | 208 | 160 | 197 | 167 |
+| ota_gain (ota_ac.dc_gain_db) | | 69.9 | 68.5 | 69.9 | 68.5 |
+| ota_gain_swing (ota_ac.gain_swing_db) | | 69.2 | 66.2 | 69.2 | 66.2 |
+| cmfb_vocm (cmfb_tran.vocm_mv) | | 0.19 | 8.67 | 0.47 | 8.30 |
+| ota_wake (ota_wake.wake_ns) | | 227 | 185 | 217 | 192 |
 | bias_wake (bias_wake.wake_ns) | | 2173 | 1874 | 1799 | 1999 |
 | bias_valid (bias_wake.bok_ns) | | 1697 | 1428 | 1414 | 1509 |
 | bias_idd (bias_wake.idd_ua) | | 38.4 | 39.8 | 37.8 | 39.4 |
@@ -47,5 +51,6 @@ overlap. The two slow columns, and the two fast ones, differ only in the passive
 most, from 0.387 V (ss, low resistors) to 0.492 V (ff, high resistors), because vcmi is vdd/8 plus
 a current into a poly resistor; the bias start-up moves by up to 17% (2,173 against 1,799 ns),
 and the comparator's decision time from 10.0 to 12.4 ns through the MIM capacitors on its latch
-nodes. The OTA, the switches and the clock generator do not move. The whole-filter benches were
+nodes. The OTA's gain and phase margin, the switches and the clock generator do not move with the
+passives. The whole-filter benches were
 not run at the crossings.
