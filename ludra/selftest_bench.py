@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from . import model, post
-from .blocks import BlockError, block_parameters
+from .blocks import BlockError, block_parameters, echoed, run_deck, signoff_files
 from .wave import WaveformError, read_table
 
 DECK = Path("benches/selftest.sp")
@@ -18,22 +18,12 @@ JUDGE_SOURCES = [Path("benches/ludra_judge_cosim.sv"), Path("rtl/ludra_judge.sv"
 JUDGE_IMAGE = "ludra_judge"
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise WaveformError(f"{name} is not set: the bench runs under signoff")
-    return value
-
-
-def write_deck(root, folder, header, netlist):
+def deck_text(root, header, netlist):
     """The committed deck with signoff's header and cells, and the project's includes made absolute."""
     lines = (root / DECK).read_text().splitlines()
     body = [re.sub(r"^\.include\s+(benches/\S+)", lambda m: f".include {root / m.group(1)}", line)
             for line in lines[1:]]
-    deck = [lines[0], f".include {header}", f".include {netlist}"] + body
-    path = folder / "run.sp"
-    path.write_text("\n".join(deck) + "\n")
-    return path
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
 def compile_judge(root, folder):
@@ -44,24 +34,11 @@ def compile_judge(root, folder):
         raise WaveformError(f"iverilog failed ({result.returncode}): {result.stderr.strip()[:400]}")
 
 
-def simulate(folder, deck):
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
-    if result.returncode != 0 or errors:
-        raise WaveformError(f"ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
-    if "Override trtol to 7" not in text:
+def simulate(folder, text):
+    run = run_deck(folder, "run", text)
+    if "Override trtol to 7" not in run.log:
         raise WaveformError("ngspice did not keep trtol at 7 for the deck with the judge's A devices")
-    return text
-
-
-def printed(text, name):
-    """The last value that the deck echoed as `name = value`."""
-    values = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", text, re.M)
-    if not values:
-        raise WaveformError(f"the run printed no {name}")
-    return float(values[-1])
+    return run
 
 
 def up_to(table, stop):
@@ -97,10 +74,10 @@ def judge_trace(path):
     return trace
 
 
-def judge_figures(text, folder):
-    post.out("pass", printed(text, "pass"))
-    post.out("done", printed(text, "done"))
-    post.out("stop_us", printed(text, "stop_us"), 5)
+def judge_figures(run, folder):
+    post.out("pass", echoed(run, "pass"))
+    post.out("done", echoed(run, "done"))
+    post.out("stop_us", echoed(run, "stop_us"), 5)
     _, done, count = judge_trace(folder / "judge.vcd")[-1]
     if done == "1":
         if count is None:
@@ -121,12 +98,15 @@ def model_period(folder, fosc_khz):
 def main():
     try:
         root = Path.cwd()
-        folder = Path(environment("SIGNOFF_DIR"))
-        deck = write_deck(root, folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+        folder = Path(os.environ.get("SIGNOFF_DIR") or "/nonexistent")
+        if not folder.is_dir():
+            raise WaveformError("SIGNOFF_DIR is not a folder: the bench runs under signoff")
+        header, netlist = signoff_files()
         compile_judge(root, folder)
-        text = simulate(folder, deck)
-        judge_figures(text, folder)
-        fosc_khz = post.selftest(up_to(read_table(folder / "selftest.txt"), printed(text, "stop_us") * 1e-6))
+        run = simulate(folder, deck_text(root, header, netlist))
+        judge_figures(run, folder)
+        stop = echoed(run, "stop_us") * 1e-6
+        fosc_khz = post.selftest(up_to(read_table(folder / "selftest.txt"), stop))
         post.cpu_times(folder)
         # The model's agreement is judged at the corners only, so mismatch samples skip its block runs.
         if not os.environ.get("SIGNOFF_SEED"):
