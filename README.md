@@ -39,7 +39,7 @@ estimate and a check of the transistor figures. The datasheet is doc/datasheet.m
 Capacitors are in units of 50 fF (cap_mim_m3_1, one instance a unit). Integrator 1 samples in
 phi1 and transfers in phi2, integrator 2 the other way round; the SAR samples the output in phi2.
 Each OTA is a fully differential folded cascode with a PMOS input pair and a switched-capacitor
-CMFB. The ideal z-domain response of the unit set (`python3 -m ludra.ideal`) is -3.00 dB at
+CMFB. The ideal z-domain response of the unit set (a model, `python3 -m ludra.ideal`) is -3.00 dB at
 50 kHz with f0 = 50.1 kHz and Q = 0.705. In test mode Q = 1.17 and the ideal relay loop
 oscillates at 46 clocks.
 

@@ -12,7 +12,8 @@ Every figure below says where it comes from. "Extracted" means the whole filter 
 first integrator (ludra_int1) from its extracted layout and every other block from its schematic,
 which is how every whole-filter testbench runs. "Model" means the Python model of the filter. The
 plots are made by `make plots` from the runs of `make -j8 typical` at tt in a fresh clone of
-commit e7a2502, and each names its runs in its caption.
+commit e7a2502, and each names its runs in its caption. Figures in the text without a named run
+come from the run of `.ci/run` of e7a2502 (extracted).
 
 ## Block diagram
 
@@ -39,7 +40,7 @@ side). The first integrator samples in phi1 (clk high) and transfers in phi2, an
 the other way round, so the output changes in phi1 and is valid in phi2. The SAR must sample in
 phi2. Each OTA is a fully differential folded cascode with a PMOS input pair and a
 switched-capacitor common-mode feedback. The DC gain is Cin/Cfb, set by equal unit counts. The
-ideal z-domain response of the unit set has f0 = 50.1 kHz and Q = 0.705, with -0.11 dB at 20 kHz,
+ideal z-domain response of the unit set (a model, `python3 -m ludra.ideal`) has f0 = 50.1 kHz and Q = 0.705, with -0.11 dB at 20 kHz,
 -3.00 dB at 50 kHz and -23.8 dB at 200 kHz.
 
 ## Pins
@@ -149,7 +150,8 @@ or the reference current is missing:
 The vcmi check does most of the work. While the precharge is on, about 20 pF of integrating
 capacitors tie vcm to vcmi, so as long as vcm moves the vcmi buffer carries the current and bok
 stays low. That holds through a supply ramp too, where vcm follows vdd/2. The window references
-go off about 300 ns after bok is set, so the detector adds about 0.3 uA in operation. At release
+go off about 300 ns after bok is set, so the detector adds about 0.3 uA in operation (a figure not measured
+on its own by any testbench). At release
 the OTA input common mode is within 12.7 mV of its settled level at every corner, also with
 ibias arriving 5 us after en (wakeup.vicm_err_mv and wakeup_late.vicm_err_mv,
 extracted).
@@ -211,7 +213,8 @@ ludra_int1 is drawn with its OTA, CMFB, switches and a common-centroid capacitor
 units inside a ring of dummy units. It passes DRC (KLayout and Magic) and LVS (netgen), and
 `signoff run signoff/ludra_int1.toml` in the CI run of e7a2502 reported an area of 100,810 um2 and
 4,665 fF of extracted wiring. The rest of the filter is not drawn yet. At tt the extracted wiring
-moves the gain at 50 kHz from -3.003 dB (schematic, an earlier run) to -2.909 dB.
+moves the gain at 50 kHz from -3.003 dB (schematic, in the review of the drawn first integrator,
+design review R26) to -2.909 dB.
 
 ![ludra_int1 layout](ludra_int1_layout.png)
 
