@@ -118,15 +118,15 @@ cw_ban ban 0 220f
 cw_tap tap 0 190f
 cw_tan tan 0 190f
 
-* comparator's input pair with the strobe low: tail off, drains reset to vdd
-xcinp cxp v1p ctail 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcinn cxn v1n ctail 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xctail ctail lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcrxp cxp lo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcrxn cxn lo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_ctail ctail 0 2f ; ludra_comp's estimates
-cw_cxp cxp 0 1f
-cw_cxn cxn 0 1f
+* the comparator's load on v1, test low: the first preamplifier stage with its tail off and its
+* diode loads to vdd (ludra_comp)
+xcinp co1n v1p ct1 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcinn co1p v1n ct1 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xct1 ct1 lo 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcl1a co1n co1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcl1b co1p co1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cw_co1n co1n 0 1f ; ludra_comp's estimates
+cw_co1p co1p 0 1f
 
 * injection at the OTA outputs
 vi1p v1p o1p dc 0 ac 0

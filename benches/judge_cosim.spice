@@ -2,7 +2,11 @@
 * The bench compiles rtl/ludra_judge.sv with its wrapper benches/ludra_judge_cosim.sv into
 * ludra_judge in its run folder. Inputs switch at vdd/2 with no added delay, and the outputs follow
 * the clock by 0.5 ns, about a flip-flop's clock-to-output delay. The count is no pin of the judge:
-* the bench reads it from its digital node with eprvcd, so it costs no analog time step.
+* the bench reads it from its digital node with eprvcd. Its four low bits stay zero until done
+* (benches/ludra_judge_cosim.sv), as every change of a d_cosim output is an event that the analog
+* steps stop at: over 60 us of the test-mode deck at tt, with the count running for part of
+* that time, a count held at zero took 2.5% off the Newton iterations (69,337 against 71,126);
+* over the whole run at tt no saving showed (517,230 against 514,377, Design notes, Simulation).
 .subckt ludra_judge clk rst_n test cmp
 + lim_lo_10 lim_lo_9 lim_lo_8 lim_lo_7 lim_lo_6 lim_lo_5 lim_lo_4 lim_lo_3 lim_lo_2 lim_lo_1 lim_lo_0
 + lim_hi_10 lim_hi_9 lim_hi_8 lim_hi_7 lim_hi_6 lim_hi_5 lim_hi_4 lim_hi_3 lim_hi_2 lim_hi_1 lim_hi_0

@@ -4,7 +4,7 @@
 module ludra_judge_cosim (
     // clk, rst_n, test, cmp, lim_lo[10:0], lim_hi[10:0]
     input  logic [25:0] in,
-    // done, pass, count[10:0]
+    // done, pass, count[10:0] (its four low bits zero until done)
     output logic [12:0] out
 );
 
@@ -19,7 +19,8 @@ module ludra_judge_cosim (
         .pass(out[11])
     );
 
-    // the count is no port of the judge, so it is read from inside for the benches
-    assign out[10:0] = judge.count;
+    // The count is no port of the judge, so it is read from inside for the benches: in steps of
+    // 16 until done, then whole (the reason is in benches/judge_cosim.spice).
+    assign out[10:0] = out[12] ? judge.count : {judge.count[10:4], 4'b0000};
 
 endmodule

@@ -1,15 +1,12 @@
 Ludra oscillation-based self-test at the transistor level, judged by ludra_judge in d_cosim
 .include benches/frame.spice
 .include benches/judge_cosim.spice
-* Supply, references and a clock with the corners of a 2 ns pulse. Unlike the other benches, the
-* test-mode deck keeps those corners: they hold the time steps short at the strobe and at the fall
-* of phi1, where with the rounded clock of the other benches the StrongARM latch, decided and
-* waiting for the next phi2, was swapped within single steps of 3 to 13 ns and the loop ran at
-* 2 to 46 clocks (Design notes, Simulation).
-vsup vdd_s 0 {vdd}
-vclk clk_s 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
-vtrefp trefp_s 0 {vdd/2+0.175}
-vtrefn trefn_s 0 {vdd/2-0.175}
+* Supply, references and the usual rounded clock. The comparator's preamplifier takes the
+* StrongARM's gates to the rails, so its decided latch has one state only and long time steps at
+* the clock edges no longer swap it; with a 2 ns pulse clock, whose corners held the steps short
+* there, the deck took 807,079 Newton iterations at tt against 514,377 now (Design notes,
+* Comparator and clock generator).
+.include benches/sources.spice
 .include benches/reference.spice
 ven en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vtest test_s 0 pwl(0 0 18u 0 18.002u {vdd})

@@ -77,10 +77,11 @@ so, and the part stands on the pending list (signoff/pending).
        on the late phi1, and what settles on Cin by the end of phi1 follows the decision whatever
        the switches saw first. The strobe falls at the end of phi2 only once the enable sen has
        seen a whole phi2 of the test (design notes).
-     - Block benches comp_decision (0.5 mV decided in 12.4 ns at ss_cold with the latch
-       capacitors, against about 240 ns of phi1) and clkgen_phases (gap 8.89 ns at ss_cold with
-       the hand-written clock generator), from `make crossings` on commit 3363e08, run by make,
-       not by CI, as no row uses them. The selftest bench runs in CI and gives the ideal loop's
+     - Block benches comp_decision (0.5 mV decided in 8.6 ns at ss_cold with the preamplifier,
+       against about 240 ns of phi1, from `signoff sim crossings/ludra_crossings.toml
+       comp_decision` on commit 777d624) and clkgen_phases (gap 8.89 ns at ss_cold with the
+       hand-written clock generator, from `make crossings` on commit 3363e08), run outside CI, as
+       no row uses them. The selftest bench runs in CI and gives the ideal loop's
        46 clocks at every corner (R14).
    * - R9
      - The judge could wrap its count and never end without oscillation.
@@ -126,10 +127,11 @@ so, and the part stands on the pending list (signoff/pending).
        flip-flops were static (R13); no time-step guard, since the comparator's latch got the
        charge that lets a step follow its regeneration (R14); a bench clock with rounded 2 ns
        edges instead of a pulse's corners, which cost 2.7 times the time points, in every
-       whole-filter bench but the test-mode deck, which keeps the pulse (design notes,
-       Simulation). Three attempts to bring the test-mode deck to half its CPU time failed
-       (R23). The run of `.ci/run` on e7a2502 took 2,501 s (41.7 minutes) with the model, the
-       judge and its flow (README, Run times).
+       whole-filter bench, the test-mode deck too since the comparator got its preamplifier
+       (R23; design notes, Simulation). The run of `.ci/run` on 777d624 took 2,408 s (40.1
+       minutes) with the model, the judge and its flow, and the run of 7b46dd7, with the same
+       circuits on a machine that ran every bench slower, 2,915 s, over the 45 minutes (open;
+       README, Run times).
      - Each bench prints cpu_s; the README's run-time table and the CI log's wall time.
    * - R13
      - Flip-flops that a long time step, a looser tolerance or KLU could flip raised an unbidden
@@ -153,7 +155,8 @@ so, and the part stands on the pending list (signoff/pending).
      - A stray comparator decision cut 2 of 20 test-mode periods short at ss_cold.
      - serious
      - The flip-flops and the SR latch nodes that a long step could carry across got 50 fF each
-       (design notes). The StrongARM latch decided within time steps a hundred times its
+       (design notes); the SR latch has since become a decision latch held by weak keepers into
+       200 fF (R23). The StrongARM latch decided within time steps a hundred times its
        regeneration, with a charge swing inside ngspice's charge tolerance, so the step could end
        on either side (design notes, the StrongARM latch decided within steps far longer than its
        regeneration). Fix: 98 fF on op and on; the comp_decision deck, rerun by hand, then
@@ -188,7 +191,7 @@ so, and the part stands on the pending list (signoff/pending).
        model's noise fault would too if the model took OTA1 from the layout.
      - minor
      - Three cascode slips in ludra_ota aimed at pm_ota2, which the second OTA, simulated from its
-       schematic, carries. In the fault run of `.ci/run` on e7a2502 at tt: both folding cascodes
+       schematic, carries. In the fault run of `.ci/run` on 777d624 at tt: both folding cascodes
        ten times wider and longer gave 19.7 deg, ten times wider and six times longer 44.7
        deg, both caught; both 10 um long gave 71.6 deg against 88.3 without, not caught, and
        that case stands on the pending list as a miss. The model's fault
@@ -196,7 +199,7 @@ so, and the part stands on the pending list (signoff/pending).
        instead of W 16 um, L 2.5 um, a slip of the area that carries most of the flicker noise,
        in the ludra_ota leaf, which every block run of the model bench takes.
      - The faults check of signoff/ludra.toml: the sink slip raised the model's noise_uvrms to
-       268.8 to 330.3 (301.9 at tt) uVrms against at most 200 in the fault run of e7a2502, caught.
+       268.8 to 330.3 (301.9 at tt) uVrms against at most 200 in the fault run of 777d624, caught.
    * - R18
      - The selftest run ends before the judge can decide on a period at the window's edge.
      - serious
@@ -209,7 +212,9 @@ so, and the part stands on the pending list (signoff/pending).
        after test. The model's block runs go into the four
        corner runs only.
      - The selftest bench, rows selftest_pass (every corner) and selftest_mismatch (four
-       samples): pass, a count of 736 and periods_off 0 at the four corners, pass with counts of 720 to 736 over the four samples, every run stopped by 411.8 us in the CI run of e7a2502. The logic bench's window-edge cases decide a 48-clock period (pass,
+       samples): pass and periods_off 0 at the four corners (a count of 736 at tt, ss_cold and
+       ss_hot, 732 at ff_hot), pass with counts of 720 to 736 over the four samples, every run
+       stopped by 411.8 us in the CI run of 777d624. The logic bench's window-edge cases decide a 48-clock period (pass,
        768) and a 44-clock one (pass, 704) in Icarus.
    * - R19
      - A supply ramp with en high left the ready chain in whatever state the ramp gave it.
@@ -224,12 +229,12 @@ so, and the part stands on the pending list (signoff/pending).
        cells (182 cells) and writes them as the kit's transistor-level subcircuits
        (tools/judge_netlist.py), which the supply bench simulates in place of the judge, with the
        filter's clock running and test low. No hvt header: at ff_hot the whole IP drew
-       0.306 uA in power-down with the judge, against 0.079 uA without it in the CI run of
+       0.306 uA in power-down with the judge (0.307 uA in the CI run of 777d624), against 0.079 uA without it in the CI run of
        35c63dc, so the judge's share is about 0.23 uA, below the 1 uA that would call for
        the header. The clock tree that the stock flow adds is not in that netlist: in a deck
        outside the benches the routed judge drew 0.57 uA at ff, 1.98 V and 125 C, once the kit's
        clock gate put the tree behind the gate, and 3.42 uA before (design notes, Judge).
-     - Row i_powerdown (supply.ipd_ua at ff_hot) with the judge's cells, in the CI run of e7a2502.
+     - Row i_powerdown (supply.ipd_ua at ff_hot) with the judge's cells, in the CI run of 777d624.
    * - R21
      - The crossings were not the specification's.
      - minor
@@ -243,25 +248,28 @@ so, and the part stands on the pending list (signoff/pending).
        and the second integrator from their schematics.
      - serious
      - A loop bench of ludra_int1 alone (benches/int1_loops.sp): the second integrator's sampling
-       switches and Ca and the comparator's input pair are kit devices in the deck, and the bias
+       switches and Ca and the comparator's first preamplifier stage are kit devices in the deck, and the bias
        lines and references are sources behind the impedances that ludra_bias shows at its pins.
        The configuration lists ludra_int1 alone and names the leaves' files in its schematic
        list. The 'tool:' row is off the pending list (design notes, Layout of the first
        integrator).
      - Row int1_pm_ota1 (loops.pm1_deg) of signoff/ludra_int1.toml, judged on the extraction at
-       the four corners: 86.1, 87.8, 86.8 and 85.6 deg at tt, ss_cold, ss_hot and ff_hot in
-       `signoff run signoff/ludra_int1.toml` on commit 3363e08 (SIGNOFF PASS). The whole-filter
-       loops bench keeps pm_ota1 in signoff/ludra.toml: 86.1 deg at tt in the CI run of
-       35c63dc, against 86.1 from int1_loops in the same run.
+       the four corners: 85.97, 87.62, 86.66 and 85.52 deg at tt, ss_cold, ss_hot and ff_hot in
+       the CI run of 777d624 (SIGNOFF PASS), with the comparator's first preamplifier stage as
+       the load on v1. The whole-filter loops bench keeps pm_ota1 in signoff/ludra.toml: 85.97
+       deg at tt in the same run.
    * - R23
      - The test-mode deck is most of the simulation cost: the eight selftest runs took 13,366 of
        23,100 CPU-seconds of a CI run, and the selftest run at tt is the whole wall time of the
        README's main command.
      - serious
-     - Not repaired: three attempts at the selftest run at tt in half the CPU time, tolerances
-       unchanged, failed (design notes, Simulation, the test-mode run at half its CPU time); the
-       best correct one took 4,356 CPU-seconds against 4,258 for today's deck beside it. The
-       test-mode deck keeps today's comparator and the pulse clock.
+     - Repaired in part. Three attempts at the selftest run at tt in half the CPU time,
+       tolerances unchanged, failed. The fourth is kept: a preamplifier in ludra_comp takes the
+       StrongARM's gates to the rails, so the decided latch has one state only, and a decision
+       latch with weak keepers takes the decision only in a window after the strobe; the
+       test-mode deck then runs on the rounded clock, with 64% of the Newton iterations of the
+       pulse deck at tt (514,377 against 807,079) (design notes, Comparator and clock generator; Simulation, the test-mode
+       run at half its CPU time).
      - The run-time table and the main command's wall time in the README; selftest_periods and
        selftest_periods_mismatch hold periods_off at 0 at every corner and sample.
    * - R24
@@ -298,7 +306,7 @@ so, and the part stands on the pending list (signoff/pending).
      - `set xtrtol=7` in the selftest deck keeps the truncation tolerance of every other bench;
        the selftest bench fails when ngspice does not report the override (design notes,
        Simulation).
-     - The selftest bench's log and cpu_s: 1,544 CPU-seconds at tt in the CI run of e7a2502, against 3,887 in a dev run without xtrtol.
+     - The selftest bench's log and cpu_s: 1,544 CPU-seconds at tt in the CI run of e7a2502 (pulse clock), against 3,887 in a dev run without xtrtol; 1,105 in the CI run of 777d624 (rounded clock).
    * - R28
      - The model's output noise crossed its limit at ff_hot: 217.0 uVrms against at most 200,
        with 191.5 to 198.7 at the other corners. The OTA's NMOS sinks carried 97.6% of its
@@ -307,5 +315,5 @@ so, and the part stands on the pending list (signoff/pending).
      - Sinks of W 16 um and L 2.5 um (40 um2 against 21 um2) with their vcmb replicas at
        L 2.5 um, in ludra_ota and in the drawn first integrator (design notes, OTA and CMFB).
      - Row noise at every corner: 151.2, 128.9, 159.2 and 176.2 uVrms at tt, ss_cold, ss_hot and ff_hot in the CI run
-       of e7a2502 (model).
+       of 777d624 (model).
 

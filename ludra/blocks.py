@@ -41,7 +41,7 @@ TRANSFER_STEP1 = 0.25
 TRANSFER_STEP2 = 0.5
 HELD_OUTPUT = 0.5
 
-# comparator: overdrives of alternate sign, so that every strobe flips the SR latch
+# comparator: overdrives of alternate sign, so that every strobe flips the decision latch
 OVERDRIVES_MV = (-20.0, 20.0, -5.0, 5.0, -1.0, 1.0)
 STROBE_PERIOD = 200e-9
 FIRST_STROBE = 300e-9
@@ -529,10 +529,10 @@ def crossing(t, y, level):
 
 
 def comparator_figures(folder):
-    """Decision time at each overdrive: the latch nodes vdd/2 apart, plus the SR latch's delay.
+    """Decision time at each overdrive: the latch nodes vdd/2 apart, plus the decision latch's delay.
 
     The latch nodes part whichever way the decision goes, so an offset of a mismatch sample does not
-    lose a point; the SR latch's delay is read on the 20 mV strobes, which it always follows.
+    lose a point; the decision latch's delay is read on the 20 mV strobes, which it always follows.
     """
     data = table(Path(folder) / "comparator.txt", ("time", "v(clk)", "v(q)", "latch", "vid"))
     t, clk, q, latch = data["time"], data["v(clk)"], data["v(q)"], data["latch"]

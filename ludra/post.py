@@ -192,8 +192,7 @@ def selftest(table):
     t, q, test = need(table, "time", "q", "test")
     vdd = float(np.max(test))
     t_test = edge_time(t, test, vdd / 2, True, 0.0)
-    # The decision is read once a clock, late in phi1, where the input switches use it; between
-    # strobes the SR latch can dip while the comparator regenerates, and such dips are no decisions.
+    # The decision is read once a clock, late in phi1, where the input switches use it.
     instants = measure.sample_instants(t_test, t[-1], T_CLOCK, PHI1_READ)
     above = measure.sample(t, q, instants) > vdd / 2
     rising_times = instants[1:][above[1:] & ~above[:-1]]

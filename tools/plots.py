@@ -456,7 +456,7 @@ def plot_selftest(runs, circuits, path, shown=4):
     # the whole test, with the window above shaded
     shown_times = np.append(times, stop_run)
     shown_counts = np.append(counts, counts[-1])
-    judge.step(shown_times * 1e6, shown_counts, where="post", color="C0", linewidth=1.0, label="judge's count")
+    judge.step(shown_times * 1e6, shown_counts, where="post", color="C0", linewidth=1.0, label="judge's count, in steps of 16 until done")
     judge.axvspan(start * 1e6, stop * 1e6, color="0.9", zorder=0, label="shown above")
     judge.axvline(t_test * 1e6, color="0.5", linewidth=0.8, linestyle=":")
     judge.annotate("test", (t_test * 1e6, 0.85), xycoords=judge.get_xaxis_transform(), xytext=(3, 0),

@@ -27,7 +27,7 @@ estimate and a check of the transistor figures. The datasheet is doc/datasheet.m
            |  v1 -[TG]- Cq 13u (8u in test) -+       |                          |   |
            +-------------------------------|---+   +--------------------------|--+
                                            |                                  |
-                 ludra_comp (StrongARM + SR latch) <-- v1      Cfb samples v2 <+
+                 ludra_comp (preamp+StrongARM+latch) <-- v1    Cfb samples v2 <+
                          |
                          +--> cmp --> ludra_judge --> done, pass
                                         ^   ^
@@ -45,7 +45,7 @@ oscillates at 46 clocks.
 
 ## Results
 
-All figures come from one run of `.ci/run` in a fresh clone of commit e7a2502, every row at every
+All figures come from one run of `.ci/run` in a fresh clone of commit 777d624, every row at every
 corner and mismatch sample. "int1 extracted" is the whole filter with ludra_int1 from its
 extracted layout and every other block from its schematic, which is how every whole-filter
 testbench runs. "Extracted" is ludra_int1 alone from its layout. "Model" is the Python model with
@@ -54,22 +54,22 @@ ludra_comp schematics). "RTL" and "flow" are the judge in Icarus and after the s
 
 | row | limit | view | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| dc_gain | -0.3 to 0.3 dB | int1 extracted | 0.0037 | -0.0040 | 0.0005 | 0.0036 |
-| gain_50k | -3.25 to -2.75 dB | int1 extracted | -2.909 | -2.917 | -2.955 | -2.904 |
+| dc_gain | -0.3 to 0.3 dB | int1 extracted | 0.0039 | -0.0040 | 0.0005 | 0.0036 |
+| gain_50k | -3.25 to -2.75 dB | int1 extracted | -2.909 | -2.918 | -2.958 | -2.905 |
 | lowpass_typ | -3.25 to -2.75 dB | int1 extracted | -2.909 | | | |
-| thd | at most -55 dBc | int1 extracted | -83.4 | -79.3 | -84.8 | -78.9 |
+| thd | at most -55 dBc | int1 extracted | -85.1 | -82.2 | -85.3 | -82.6 |
 | wake_up | at most 50 us | int1 extracted | 31.2 | 32.2 | 31.7 | 31.7 |
-| start_up | at most 50 us | int1 extracted | 24.7 | 26.7 | 25.7 | 23.7 |
+| start_up | at most 50 us | int1 extracted | 24.7 | 26.7 | 25.7 | 23.2 |
 | pm_ota1 | at least 60 deg | int1 extracted | 86.0 | 87.6 | 86.6 | 85.5 |
 | pm_ota2 | at least 60 deg | int1 extracted | 88.3 | 90.9 | 89.1 | 87.6 |
 | pm_cmfb1 | at least 60 deg | int1 extracted | 87.8 | 88.5 | 87.4 | 87.9 |
 | pm_cmfb2 | at least 60 deg | int1 extracted | 90.0 | 87.7 | 90.9 | 89.6 |
 | int1_pm_ota1 | at least 60 deg | extracted | 86.0 | 87.6 | 86.7 | 85.5 |
-| i_active | at most 320 uA | int1 extracted | 164.7 | | | |
-| i_powerdown | at most 3 uA | int1 extracted, judge cells | | | | 0.306 |
+| i_active | at most 320 uA | int1 extracted | 164.9 | | | |
+| i_powerdown | at most 3 uA | int1 extracted, judge cells | | | | 0.307 |
 | noise | at most 200 uVrms | model | 151.2 | 128.9 | 159.2 | 176.2 |
 | selftest_pass | 1 | int1 extracted, judge RTL | 1 | 1 | 1 | 1 |
-| model_fosc | at most 3 % | model against int1 extracted | 0 | 0 | 0 | 0 |
+| model_fosc | at most 3 % | model against int1 extracted | 0 | 0 | 0 | 0.58 |
 | logic_bench (failures) | 0 | RTL | 0 | | | |
 | logic_cases | at least 6 | RTL | 17 | | | |
 | logic_reset (unknown bits) | 0 | RTL | 0 | | | |
@@ -77,16 +77,16 @@ ludra_comp schematics). "RTL" and "flow" are the judge in Icarus and after the s
 | flow_setup_slack | at least 0 ns | flow | 396.2 | | | |
 | flow_hold_slack | at least 0 ns | flow | 0.13 | | | |
 | tg_ron_swing (own) | at most 10 kohm | schematic | 0.87 | 2.71 | 1.39 | 0.39 |
-| vicm_release (own) | at most 30 mV | int1 extracted | 4.5 | 12.7 | 8.9 | 10.0 |
-| vicm_release_late (own) | at most 30 mV | int1 extracted | 4.5 | 12.3 | 9.0 | 10.0 |
+| vicm_release (own) | at most 30 mV | int1 extracted | 4.4 | 12.2 | 8.9 | 9.9 |
+| vicm_release_late (own) | at most 30 mV | int1 extracted | 4.5 | 12.6 | 9.0 | 10.4 |
 | selftest_periods (own) | 0 | int1 extracted | 0 | 0 | 0 | 0 |
 
 Over the mismatch samples at tt (six for the filter rows, four in test mode) the same run gave
-dc_gain 0.0020 to 0.0073 dB, gain_50k -2.921 to -2.909 dB, thd -88.2 to -84.3 dBc, and pass in
+dc_gain 0.0020 to 0.0075 dB, gain_50k -2.920 to -2.909 dB, thd -88.1 to -81.0 dBc, and pass in
 all four test-mode samples with periods of 45 to 46 clocks (counts 720 to 736) and no period off;
 the untrimmed output offset is 10.8 mV at three sigma. The flow figures are the worst over the
 slow and fast Liberty corners, and the logic and flow rows are judged once. The stretch rows
-thd_stretch (at most -66 dBc) and wake_up_stretch (at most 40 us) are met, at -78.9 dBc and
+thd_stretch (at most -66 dBc) and wake_up_stretch (at most 40 us) are met, at -82.2 dBc and
 32.2 us at their worst corners. Per-run figures of the test mode are in the datasheet.
 int1_pm_ota1 comes from benches/int1_loops.sp, a loop bench of the extracted ludra_int1 alone with
 its next stage and its bias built in the deck, and pm_ota1 from the whole-filter loops bench: both
@@ -100,7 +100,7 @@ The model beside the transistors, in the same run, as a check of the model outsi
 | DC gain (dB) | model | -0.0036 | -0.0031 | -0.0050 | -0.0058 |
 | gain at 50 kHz (dB) | int1 extracted | -2.909 | -2.917 | -2.955 | -2.904 |
 | gain at 50 kHz (dB) | model | -3.008 | -3.008 | -3.011 | -3.009 |
-| test-mode period (clocks) | int1 extracted | 46 | 46 | 46 | 46 |
+| test-mode period (clocks) | int1 extracted | 46 | 46 | 46 | 45.7 |
 | test-mode period (clocks) | model | 46 | 46 | 46 | 46 |
 | f0 (kHz), Q | model | 50.03, 0.705 | 50.05, 0.705 | 49.87, 0.707 | 49.99, 0.706 |
 
@@ -123,12 +123,16 @@ make test            # the tests of the measurement code, the model and the plot
 
 Both install the Python packages of requirements.txt first; `make typical` draws ludra_int1 and
 writes the judge as the kit's cells first. Each bench writes to its own folder under
-build/typical/ and ends with a line per row. In a fresh clone of e7a2502 with an empty HOME, on
-this machine of 8 cores, `make -j8 typical` took 1,510 s (25.2 minutes) and exited with 0, every
+build/typical/ and ends with a line per row. In a fresh clone of 777d624 with an empty HOME, on
+this machine of 8 cores, `make -j8 typical` took 1,024 s (17.1 minutes) and exited with 0, every
 row at tt met. Every bench but selftest was done within 316 s (supply the last); the selftest run
-at tt, 1,496 CPU-seconds on one core, is the rest of the wall time, so the main command does not
-finish within the 15 minutes that it is to take. An earlier try, in a fresh clone of 9df44ce, ran
-1,397 s and exited with 2, as the flow bench failed under make (design notes, Judge).
+at tt, 1,008 CPU-seconds on one core, is the rest of the wall time, so the main command does not
+finish within the 15 minutes that it is to take. In a fresh clone of 7b46dd7, with two 60 us dev
+decks running beside it during its first seven minutes, it took 1,387 s and exited with 0, the
+selftest run 1,368 CPU-seconds at about the same count of Newton iterations: the machine's speed
+moves this figure by tens of percent (design notes, Simulation, the main command over its 15
+minutes). Before the comparator's preamplifier, with the pulse clock in the test-mode deck, it
+took 1,510 s (e7a2502).
 
 Other jobs: `make signoff` runs both sign-offs as CI does, `make bench B=thd C=ss_cold` one bench
 at one corner, `make records` the model's long records (doc/records.md), `make plots` the
@@ -150,7 +154,7 @@ layout), benches and faults and adds the project's own rows (tg_ron_swing, vicm_
 vicm_release_late, selftest_periods and selftest_periods_mismatch). The planted faults are three
 cascode slips in ludra_ota aimed at pm_ota2, a slip of the OTA's NMOS sinks aimed at the model's
 noise, a judge that counts 15 periods aimed at the logic bench, and
-a layout slip of ludra_int1 caught by LVS. In the fault run of `.ci/run` on e7a2502 the sink slip
+a layout slip of ludra_int1 caught by LVS. In the fault run of `.ci/run` on 777d624 the sink slip
 raised the model's noise to 268.8 to 330.3 uVrms over the corners, the 15-period judge gave 37
 failures in the logic bench, and the cascode slips ten times wider and longer
 (ota_cascode_area) and ten times wider and six times longer (ota_cascode_wide) brought pm_ota2 to
@@ -162,32 +166,41 @@ PASS for ludra_int1 and SIGNOFF OPEN for the whole filter.
 ## Run times
 
 Each whole-filter bench prints its simulated time and the CPU time of its run (cpu_s). CPU
-seconds in the CI run of e7a2502, eight runs sharing the eight cores:
+seconds in the CI run of 777d624, eight runs sharing the eight cores:
 
 | bench | simulated | CPU s at tt | CPU s, all runs |
 |---|---|---|---|
-| selftest | 412 us, stopped once done rises | 1,544 | 11,661 (8 runs) |
-| thd | 145 us | 187 | 2,006 (10) |
-| response | 100 us | 149 | 1,492 (10) |
-| dcgain | 85 us | 134 | 1,278 (10) |
-| supply, with the judge's cells | 60 us | 292 | 580 (2) |
-| startup | 80 us | 138 | 540 (4) |
-| wakeup | 80 us | 96 | 426 (4) |
-| wakeup_late | 80 us | 101 | 418 (4) |
-| flow (stock OpenROAD flow) | | 153 | 153 (1) |
-| loops | AC | 17 | 110 (4) |
-| model (block runs) | | 6 | 23 (4) |
+| selftest | 411 us, stopped once done rises | 1,105 | 9,456 (8 runs) |
+| thd | 145 us | 236 | 2,539 (10) |
+| response | 100 us | 168 | 1,719 (10) |
+| dcgain | 85 us | 121 | 1,261 (10) |
+| supply, with the judge's cells | 60 us | 288 | 545 (2) |
+| startup | 80 us | 99 | 427 (4) |
+| wakeup | 80 us | 141 | 545 (4) |
+| wakeup_late | 80 us | 148 | 570 (4) |
+| flow (stock OpenROAD flow) | | 148 | 148 (1) |
+| loops | AC | 21 | 110 (4) |
+| model (block runs) | | 8 | 33 (4) |
 | logic (Icarus) | | 0.3 | 0.3 (1) |
 
-The run took 2,501 s (41.7 minutes) of wall time, within the 45 that CI is to take, and the run of
-9df44ce, with the same circuits and every figure the same, 2,562 s. The whole filter's benches
-took about 18,700 CPU-seconds, of which the eight selftest runs took 11,661. ngspice lowers trtol
-from 7 to 1 in any deck that holds an XSPICE device, which doubled the selftest run with the judge
-in d_cosim (3,887 CPU-seconds at tt in a dev run); the deck sets xtrtol back to 7, the value of
-every other bench (design notes, Simulation). The CI run of 35c63dc, before the judge, gave 2,199
-CPU-seconds for the selftest run at tt against 1,544 here; that run ran 439 us and this one stops
-at 412 us, and the rest of the difference was not traced. The test-mode deck is still the long
-pole: the three recorded attempts to halve it (design notes, Simulation) failed.
+The run took 2,408 s (40.1 minutes) of wall time, within the 45 that CI is to take; the run of
+e7a2502, before the comparator's preamplifier, took 2,501 s. The whole filter's benches took about
+17,400 CPU-seconds, of which the eight selftest runs took 9,456 (11,661 in the run of e7a2502);
+the selftest run at ss_cold, 1,900 CPU-seconds, is the longest. The test-mode deck runs on the
+rounded clock of the other benches since the comparator got its preamplifier, which takes the
+StrongARM's gates to the rails so that its decided latch has one state only: at tt it took
+514,377 Newton iterations against 807,079 with the 2 ns pulse clock that it needed before (design
+notes, Comparator and clock generator; Simulation). The run of `.ci/run` in a fresh clone
+of 7b46dd7, whose only change to a bench is the judge's count out of d_cosim in steps of 16 in the
+test-mode deck, took 2,915 s (48.6 minutes), over the 45, and exited with 0 with the same verdicts
+and the same figures but in test mode (counts of 721 to 736, the model's fosc error 0.72% at
+ff_hot, every run pass with no period off). In that run every bench took more CPU time than in
+the run of 777d624 (21,458 against 17,352 CPU-seconds in all; dcgain at tt, which the change does
+not touch, 196 against 121), so the machine ran slower; the selftest run at ss_cold, 2,424
+CPU-seconds, set its wall time. ngspice lowers trtol from 7 to 1 in any deck
+that holds an XSPICE device, which doubled the selftest run with the judge in d_cosim (3,887
+CPU-seconds at tt in a dev run); the deck sets xtrtol back to 7, the value of every other bench
+(design notes, Simulation).
 
 ## Where the rest lives
 

@@ -20,7 +20,9 @@ is today, with the OTA's 40 um2 sinks). Against the run of 3363e08, before the s
 OTA's rows moved: the phase margin by -0.2 deg, the gain at the swing by -0.3 dB at the fast
 crossings, the release from power-down by up to 25 ns, and the output common mode after the
 precharge release to 8.7 mV at ff_hot_low (4.5 mV before), as the larger sink gates slow the
-common-mode loop's correction per clock.
+common-mode loop's correction per clock. The two comparator rows come from a later run,
+`signoff sim crossings/ludra_crossings.toml comp_decision` on the comparator with its
+preamplifier (commit 777d624); the other rows were not rerun, as no other cell changed.
 
 | row | limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
@@ -40,17 +42,18 @@ common-mode loop's correction per clock.
 | bias_vcmi (bias_wake.vcmi_v) | | 0.444 | 0.424 | 0.387 | 0.492 |
 | swn_ron (swn_ron.ron_kohm) | | 1.61 | 1.04 | 1.61 | 1.04 |
 | cap_unit (caps.unit_ff) | | 57.9 | 42.8 | 42.8 | 57.9 |
-| comp_decision (comp_decision.tdec05_ns) | | 12.4 | 4.23 | 10.0 | 5.11 |
-| comp_kick (comp_decision.kick_mv) | | 3.82 | 5.30 | 3.93 | 5.16 |
+| comp_decision (comp_decision.tdec05_ns) | | 8.61 | 3.79 | 7.22 | 4.48 |
+| comp_kick (comp_decision.kick_mv) | | 0.0026 | 0.011 | 0.0028 | 0.011 |
 | clk_early (clkgen_phases.early_ns) | | 1.83 | 1.48 | 1.83 | 1.48 |
 | clk_ready (clkgen_phases.ready_us) | | 2.03 | 2.02 | 2.03 | 2.02 |
 
 Every block worked at every crossing and met every bounded row. The comparator decides 0.5 mV
-within 12.4 ns at the slowest crossing, against about 240 ns of phi1, and the phases never
-overlap. The two slow columns, and the two fast ones, differ only in the passives. vcmi moves
+within 8.6 ns at the slowest crossing, against about 240 ns of phi1, its kickback on v1 is at most
+0.011 mV behind the preamplifier, and the phases never overlap. The two slow columns, and the two
+fast ones, differ only in the passives. vcmi moves
 most, from 0.387 V (ss, low resistors) to 0.492 V (ff, high resistors), because vcmi is vdd/8 plus
 a current into a poly resistor; the bias start-up moves by up to 17% (2,173 against 1,799 ns),
-and the comparator's decision time from 10.0 to 12.4 ns through the MIM capacitors on its latch
+and the comparator's decision time from 7.2 to 8.6 ns through the MIM capacitors on its latch
 nodes. The OTA's gain and phase margin, the switches and the clock generator do not move with the
 passives. The whole-filter benches were
 not run at the crossings.

@@ -12,8 +12,8 @@ Every figure below says where it comes from. "Extracted" means the whole filter 
 first integrator (ludra_int1) from its extracted layout and every other block from its schematic,
 which is how every whole-filter testbench runs. "Model" means the Python model of the filter. The
 plots are made by `make plots` from the runs of `make -j8 typical` at tt in a fresh clone of
-commit e7a2502, and each names its runs in its caption. Figures in the text without a named run
-come from the run of `.ci/run` of e7a2502 (extracted).
+commit 7b46dd7, and each names its runs in its caption. Figures in the text without a named run
+come from the run of `.ci/run` of 777d624 (extracted).
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ come from the run of `.ci/run` of e7a2502 (extracted).
            |  v1 -[TG]- Cq 13u (8u in test) -+       |                          |   |
            +-------------------------------|---+   +--------------------------|--+
                                            |                                  |
-                 ludra_comp (StrongARM + SR latch) <-- v1      Cfb samples v2 <+
+                 ludra_comp (preamp+StrongARM+latch) <-- v1    Cfb samples v2 <+
                          |
                          +--> cmp --> ludra_judge --> done, pass
                                         ^   ^
@@ -83,31 +83,31 @@ ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low).
 
 The min and max columns are the least and greatest figure over the four corners, with the corner
 in parentheses, and typical is tt. Each row names its testbench figure and the view. Every figure
-comes from the run of `.ci/run` in a fresh clone of commit e7a2502, every row at every corner and
+comes from the run of `.ci/run` in a fresh clone of commit 777d624, every row at every corner and
 mismatch sample.
 
 | parameter | min | typical | max | unit | figure, view |
 |---|---|---|---|---|---|
-| DC gain (settled outputs at +0.5 and -0.5 V) | -0.0040 (ss_cold) | 0.0037 | 0.0037 (tt) | dB | dcgain.gain_db, extracted |
-| gain at 50 kHz relative to DC | -2.955 (ss_hot) | -2.909 | -2.904 (ff_hot) | dB | response.g50k_db, extracted |
-| THD, 20 kHz at 1 Vpp | | -83.4 | -78.9 (ff_hot) | dBc | thd.thd_dbc, extracted |
+| DC gain (settled outputs at +0.5 and -0.5 V) | -0.0040 (ss_cold) | 0.0039 | 0.0039 (tt) | dB | dcgain.gain_db, extracted |
+| gain at 50 kHz relative to DC | -2.958 (ss_hot) | -2.909 | -2.905 (ff_hot) | dB | response.g50k_db, extracted |
+| THD, 20 kHz at 1 Vpp | | -85.1 | -82.2 (ss_cold) | dBc | thd.thd_dbc, extracted |
 | wake-up from enable to within 1 mV, 0.5 V input | | 31.2 | 32.2 (ss_cold) | us | wakeup.wake_us, extracted |
-| start-up after the supply ramp | 23.7 (ff_hot) | 24.7 | 26.7 (ss_cold) | us | startup.ready_us, extracted |
-| active supply current | | 164.7 | | uA | supply.iactive_ua, extracted, tt only |
-| power-down supply current, with the judge | | | 0.306 (ff_hot) | uA | supply.ipd_ua, extracted with the judge's synthesised cells, ff_hot only |
+| start-up after the supply ramp | 23.2 (ff_hot) | 24.7 | 26.7 (ss_cold) | us | startup.ready_us, extracted |
+| active supply current | | 164.9 | | uA | supply.iactive_ua, extracted, tt only |
+| power-down supply current, with the judge | | | 0.307 (ff_hot) | uA | supply.ipd_ua, extracted with the judge's synthesised cells, ff_hot only |
 | OTA1 phase margin | 85.5 (ff_hot) | 86.0 | 87.6 (ss_cold) | deg | loops.pm1_deg, extracted |
 | OTA1 phase margin, drawn integrator alone | 85.5 (ff_hot) | 86.0 | 87.6 (ss_cold) | deg | int1_loops pm1_deg, ludra_int1 extracted alone |
 | OTA2 phase margin | 87.6 (ff_hot) | 88.3 | 90.9 (ss_cold) | deg | loops.pm2_deg, extracted |
 | integrated output noise, 1 Hz to 50 kHz (estimate) | 128.9 (ss_cold) | 151.2 | 176.2 (ff_hot) | uVrms | model.noise_uvrms, model |
 | output offset, untrimmed | | | 10.8 | mV | dcgain.offset_mv, 3 sigma of six samples at tt, extracted |
-| test-mode period | 46 | 46 | 46 | clocks | selftest.period_clocks, extracted |
-| test-mode frequency | 43.48 | 43.48 | 43.48 | kHz | selftest.fosc_khz, extracted |
-| test-mode frequency, model against transistors | 0 | 0 | 0 | % | selftest.fosc_err_pct, model |
-| self-test count of a healthy part, 16 periods | 736 | 736 | 736 | clocks | selftest.count, extracted with the judge's RTL |
+| test-mode period | 45.7 (ff_hot) | 46 | 46 | clocks | selftest.period_clocks, extracted |
+| test-mode frequency | 43.48 | 43.48 | 43.73 (ff_hot) | kHz | selftest.fosc_khz, extracted |
+| test-mode frequency, model against transistors | 0 | 0 | 0.58 (ff_hot) | % | selftest.fosc_err_pct, model |
+| self-test count of a healthy part, 16 periods | 732 (ff_hot) | 736 | 736 | clocks | selftest.count, extracted with the judge's RTL |
 | self-test verdict of a healthy part | pass | pass | pass | | selftest.pass, extracted with the judge's RTL |
 
-Over the six mismatch samples at tt the same run gave a DC gain of 0.0020 to 0.0073 dB, a gain at
-50 kHz of -2.921 to -2.909 dB and a THD of -88.2 to -84.3 dBc. Over four mismatch samples in test
+Over the six mismatch samples at tt the same run gave a DC gain of 0.0020 to 0.0075 dB, a gain at
+50 kHz of -2.920 to -2.909 dB and a THD of -88.1 to -81.0 dBc. Over four mismatch samples in test
 mode the period was 45 to 46 clocks, with no period more than one clock from the median, and the
 judge passed each (counts of 720 to 736).
 
@@ -164,25 +164,30 @@ cleared while the bias is not valid.
 While test is high the input switches open and the integrators are precharged for one clock.
 The damping capacitor Cq drops from 13 to 8 units, which raises Q to about 1.17. The comparator
 strobes v1 at the end of phi2, and in the next phi1 its decision switches the input capacitors to
-trefp and trefn straight or crossed. The feedback is positive, so the biquad settles into a relay
+trefp and trefn straight or crossed. It is a three-stage preamplifier, on only while the test is
+active (about 7 uA at tt, 2.2 uA at ss_cold and 12.7 uA at ff_hot, read by hand from the supply
+current of the comp_decision deck of commit 777d624, schematic), which drives a StrongARM latch's gates to the
+rails, and a decision latch that takes the StrongARM's decision in the first 25 to 36 ns after the
+strobe. It decides 0.5 mV within 8.6 ns at the slowest crossing and kicks v1 by at most 0.011 mV
+(Ludra crossings, schematic). The feedback is positive, so the biquad settles into a relay
 oscillation whose period is a whole number of clocks. The ideal loop gives 46 clocks (43.5 kHz),
 and a shift of the pole frequency by 2% moves the period by about one clock. At tt v1 swings
 703 mV and v2 568 mV peak, differential (selftest.amp_mv and amp2_mv, extracted).
 
 ![Test-mode oscillation at tt](ludra_selftest.png)
 
-Every test-mode run of the CI run of e7a2502 (extracted, the judge's RTL in d_cosim):
+Every test-mode run of the CI run of 777d624 (extracted, the judge's RTL in d_cosim):
 
 | run | pass | count | period (clocks) | fosc (kHz) | periods off | model's fosc error (%) | v1, v2 peak (mV) |
 |---|---|---|---|---|---|---|---|
 | tt | 1 | 736 | 46 | 43.48 | 0 | 0 | 703, 568 |
 | ss_cold | 1 | 736 | 46 | 43.48 | 0 | 0 | 701, 567 |
-| ss_hot | 1 | 736 | 46 | 43.48 | 0 | 0 | 696, 565 |
-| ff_hot | 1 | 736 | 46 | 43.48 | 0 | 0 | 705, 570 |
-| tt, sample 1 | 1 | 720 | 45 | 44.44 | 0 | | 703, 569 |
-| tt, sample 2 | 1 | 731 | 45 to 46 | 43.80 | 0 | | 704, 569 |
-| tt, sample 3 | 1 | 736 | 46 | 43.48 | 0 | | 703, 568 |
-| tt, sample 4 | 1 | 728 | 45 to 46 | 43.99 | 0 | | 703, 569 |
+| ss_hot | 1 | 736 | 46 | 43.48 | 0 | 0 | 697, 565 |
+| ff_hot | 1 | 732 | 45 to 46 | 43.73 | 0 | 0.58 | 706, 571 |
+| tt, sample 1 | 1 | 734 | 46 | 43.48 | 0 | | 703, 568 |
+| tt, sample 2 | 1 | 736 | 46 | 43.48 | 0 | | 703, 568 |
+| tt, sample 3 | 1 | 732 | 45 to 46 | 43.73 | 0 | | 704, 569 |
+| tt, sample 4 | 1 | 720 | 45 | 44.44 | 0 | | 703, 568 |
 
 The model's block runs go into the corner runs only, where model_fosc is judged. Over 1,000
 capacitor mismatch draws at each corner the model's test loop stays at 46 clocks, so no healthy
@@ -211,7 +216,7 @@ new rise of test starts a fresh test from zero.
 
 ludra_int1 is drawn with its OTA, CMFB, switches and a common-centroid capacitor array of 14 by 15
 units inside a ring of dummy units. It passes DRC (KLayout and Magic) and LVS (netgen), and
-`signoff run signoff/ludra_int1.toml` in the CI run of e7a2502 reported an area of 100,810 um2 and
+`signoff run signoff/ludra_int1.toml` in the CI run of 777d624 reported an area of 100,810 um2 and
 4,665 fF of extracted wiring. The rest of the filter is not drawn yet. At tt the extracted wiring
 moves the gain at 50 kHz from -3.003 dB (schematic, in the review of the drawn first integrator,
 design review R26) to -2.909 dB.

@@ -165,6 +165,48 @@ schematic simulations at tt unless a corner is named.
   all four corners, as in the ideal loop, and 45 to 46 over the four samples, periods_off 0 in all
   eight, with 7.5% less CPU time than with the guard (2,211 s at tt against 2,387 s for the strobe
   trial in the same setting). The strobe trial is not kept.
+- **A preamplifier, for a test-mode deck on the rounded clock.** The test-mode deck kept the 2 ns
+  pulse clock because the StrongARM latch, fed from v1 directly, decided and swapped in single long
+  steps with the rounded one (Simulation, below). In copies of the deck at tt, 120 us each, run
+  side by side: the pulse clock took 312 CPU-seconds; the rounded clock took 130 and its periods
+  ran from 2 to 42 clocks; with a behavioural preamplifier of gain 30 and a track-and-hold ahead
+  of the latch (dev copies only, no circuit of the IP) 126, with every decision following v1 but
+  the latch, held decided through phi1, went to its balance point (op 0.69 V, on 0.86 V) in one
+  13 ns step just before clk fell, so that the SR latch turned and the input capacitors took the
+  crossed reference at the end of phi1 (v1 jumped by about -115 mV every few clocks); with a
+  behavioural preamplifier that takes the latch's gates to the rails (gain 100, output 0 to vdd)
+  152, with and without the track-and-hold, and 46 clocks in every period. A latch input pair that
+  sees rails has one side off, so the decided latch has one state only. Fix: ludra_comp gets a
+  preamplifier on only while test is high: three NMOS pairs with lvt diode loads (about 4.5 each,
+  swings bounded so that no stage saturates far and each recovers in a few ns; lvt loads, as
+  regular ones left no headroom for three stages at 1.62 V and ss_cold) and two common-source
+  stages, each a PMOS at twice a stage-3 load against one reference current, so that at balance
+  both outputs sit high at every corner and a stage-3 swing of about 0.1 V takes one low. Its
+  bias is a PMOS and an NMOS lvt diode in series across the supply (about 1 uA at tt), cut while
+  test is low. A first cut of two mirror-loaded two-stage amplifiers was too slow: from a +5 mV
+  state it had not recovered 130 ns after a step to -0.5 mV (tens of nA into a node carrying the
+  Miller capacitance of the second stage), and with regular-Vt diode loads the stages collapsed at
+  ss_cold (gain about 1). Its bias chain was also wrong twice: the PMOS and NMOS diodes first sat
+  on two nodes with nothing between them, so no current flowed (the comp_decision deck found no
+  decision), and the pull-down that holds the tails off while test is low then fought the PMOS
+  diode, a path of about a microampere in power-down; the chain is now cut at its top by a PMOS
+  on testb, so the pull-down has nothing to fight. The comp_decision bench then gives 5 mV in 2.9, 5.9, 4.8 and 1.9 ns at
+  tt, ss_cold, ss_hot and ff_hot, 0.5 mV in 3.7, 8.6, 6.1 and 2.4 ns, and a kickback on v1 of
+  0.01 mV or less, against several mV before.
+- **The decision turned at the latch's reset (fixed).** With the preamplifier alone the selftest
+  runs at tt and ss_hot gave 46 clocks in every period, but at ss_cold, at ff_hot and in mismatch
+  samples the judge counted 236 to 721 clocks over its 16 periods: the decision turned the wrong
+  way at the clock's falling edge, where the strobe ends and the latch resets, and back at the
+  next strobe (the post, reading the decision late in phi1, saw none of it). A listening window
+  (the decision passes to the SR latch only in the first 25 to 36 ns after the strobe) moved the
+  turns to the window's closing edge and made them more frequent (periods of 2 clocks, periods_off
+  up to 27): the static SR latch of strong NOR gates turned whenever its set or reset input fell
+  within a long step. Fix: a decision latch built as the clock generator's flip-flops are, each
+  held node forced by strong devices only while the window is open (or while test is low, for the
+  preset) and otherwise held by a weak cross-coupled pair (NMOS L 8, PMOS L 4, at most about 7 uA)
+  into 200 fF, so that a step of up to 20 ns moves a held node by at most 0.7 V. The outputs are
+  strong inverters of the held nodes. In `signoff sim signoff/ludra.toml selftest` of that design
+  (window of about 40 ns) tt, ss_hot, ff_hot and the four samples passed with periods_off 0.
 
 ## Whole filter
 
@@ -501,7 +543,7 @@ schematic simulations at tt unless a corner is named.
   there (a pulse whose rise and fall filled its period). Fix: the posts read the outputs at
   220 ns, where the step around the reading lies before the edge; in the clock traced, the
   output there was within 0.1 mV of its value at 240 ns.
-- **The StrongARM latch swapped while it waited (open for the test-mode deck).** With the rounded
+- **The StrongARM latch swapped while it waited (fixed by the preamplifier).** With the rounded
   clock, the selftest bench at tt gave periods of 2 to 45 clocks (periods_off 34). Traced: with
   cclk still high, the decided latch swapped op and on within one step of 3.2 ns across the fall
   of phi1, and the SR latch behind it followed. Three repairs were tried and none is kept. An
@@ -513,11 +555,12 @@ schematic simulations at tt unless a corner is named.
   followed v1 (about half of them right, at up to 139 mV) for a cause not found, with and without
   a time-step guard at the strobe. The test-mode deck therefore keeps the 2 ns pulse clock, whose
   corners hold the steps short at the strobe and at the fall of phi1, as in every run before; its
-  runs cost what they did. A comparator whose decided state a long step cannot swap is still to
-  be found.
-- **The test-mode run at half its CPU time, three attempts (open).** The aim was the selftest run
-  at tt in at most half of the pulse deck's CPU time, tolerances unchanged. Three attempts were
-  made and none is kept, so the test-mode deck keeps today's comparator and pulse clock.
+  runs cost what they did. The comparator's preamplifier (Comparator and clock generator) now
+  takes the latch's gates to the rails, so the decided latch has one state only, and the
+  test-mode deck runs on the rounded clock.
+- **The test-mode run at half its CPU time, four attempts (two thirds reached).** The aim was
+  the selftest run at tt in at most half of the pulse deck's CPU time, tolerances unchanged. The
+  first three attempts failed and are not kept; the fourth is kept and reaches two thirds.
   1. A short strobe and a weakly held decision. The StrongARM was strobed for about 15 ns (two
      L 6 um inverters delayed cclk), then reset, and its decision was kept on a node driven
      strongly only while the latch was decided and otherwise held through L 8 and 16 um devices
@@ -552,6 +595,22 @@ schematic simulations at tt unless a corner is named.
   filter in test mode costs that much. The runs above were made in dev copies of the selftest
   deck at tt. Newton iterations, which do not move with the machine's load, compare the short
   runs; the CPU times of attempt 2 come from two full runs made side by side.
+  4. A preamplifier ahead of the StrongARM and a decision latch with weak keepers (Comparator and
+     clock generator), with the rounded clock. Every corner and sample passes with periods_off 0,
+     and it is kept. The selftest run at tt took 531,766 Newton iterations and 50,797 accepted
+     time points against 807,079 and 122,524 with the pulse clock (66% and 41%): the steps across
+     the clock edges are longer, but each needs more Newton iterations (7.6 a time point tried,
+     against 4.9). Over 60 us the window's own closing edge cost 4.5% of the iterations with 98 fF
+     on its delay node (74,446 against 71,126 with 50 fF, which is kept; the kept design took
+     514,377 Newton iterations at tt in the CI run of 777d624, 64%), and between the edges
+     the steps are held at the bench's 20 ns limit, which the latches' hold margins assume. The
+     half is not reached; this attempt brings the run to two thirds.
+  Three other levers were measured on 60 us of the pulse deck at tt and not taken. Device bypass
+  took 25% off the CPU time with the same decisions (118.5 against 158.4 CPU-seconds side by
+  side), but it moved the start-up at ss_cold (Device bypass, above). An iteration limit of 20
+  changed nothing. The drawn integrator's extraction costs half as much again as its schematic
+  (125 against 83 CPU-seconds, both with bypass; 1,974 wiring capacitors and 53 more transistors,
+  as the fingers are extracted one by one), but the extraction is the view to be signed off.
 - **CI over its 45 minutes.** The run of `.ci/run` in a fresh clone of 35c63dc took 3,776 s
   (63 minutes) with the same whole-filter circuits and decks that took 2,978 and 3,059 s before,
   and gave the same figures. Cause: the eight selftest runs, 18,174 of its 28,656 CPU-seconds,
@@ -560,7 +619,39 @@ schematic simulations at tt unless a corner is named.
   The runs of `.ci/run` in fresh clones of 9df44ce and e7a2502, with the judge, the model and the
   flow, took 2,562 s and 2,501 s (42.7 and 41.7 minutes): the selftest runs stop once done rises
   (412 us against 439 us) and took 1,292 to 1,558 CPU-seconds each in e7a2502's run, 11,661 in
-  all; the rest of the difference from 35c63dc's run was not traced.
+  all; the rest of the difference from 35c63dc's run was not traced. With the comparator's
+  preamplifier and the rounded clock in the test-mode deck, the run of 777d624 took 2,408 s
+  (40.1 minutes), its selftest runs 778 to 1,900 CPU-seconds each and 9,456 in all. The run of
+  7b46dd7 (open), with the same circuits, took 2,915 s (48.6 minutes), over the 45: every bench
+  took more CPU time (21,458 against 17,352 CPU-seconds in all, dcgain at tt 196 against 121,
+  which the change between the two commits does not touch), and the selftest run at ss_cold,
+  2,424 CPU-seconds against 1,900, set the wall time. The longest run, at ss_cold, leaves no
+  room for a machine a quarter slower.
+- **The main command over its 15 minutes (open).** `make -j8 typical` runs every bench once at
+  tt; every bench but selftest is done within about 5 minutes, and the selftest run at tt, one
+  ngspice run on one core, is the rest of the wall time. Three attempts, each in a fresh clone
+  with an empty HOME on this machine of 8 cores:
+  1. With the 2 ns pulse clock in the test-mode deck (e7a2502): 1,510 s, the selftest run 1,496
+     CPU-seconds.
+  2. The comparator's preamplifier and decision latch, and the rounded clock in the test-mode
+     deck (777d624): 1,024 s (17.1 minutes), exit 0, the selftest run 1,008 CPU-seconds, the other
+     benches done within 316 s.
+  3. The judge's count out of d_cosim in steps of 16 until done, as each change of a d_cosim output
+     is an event that the analog steps stop at (7b46dd7): over 60 us of the deck at tt a count
+     held at zero took 2.5% off the Newton iterations (69,337 against 71,126), but over the whole
+     run at tt no saving showed: 517,230 Newton iterations against 514,377 in the CI run of
+     777d624. In a fresh clone of 7b46dd7 the main command took 1,387 s (exit 0, the selftest run
+     1,368 CPU-seconds), with two 60 us dev decks running beside it during its first seven
+     minutes.
+  The machine's own speed moved the figure as much as the attempts did: the same 60 us dev deck
+  took 122.5 CPU-seconds beside the selftest run of attempt 2 and 135.5 alone half an hour later,
+  and the selftest run of 777d624 took 1,008 CPU-seconds in attempt 2 and 1,105 in CI with eight
+  runs sharing the cores, at the same 514,000 or so Newton iterations. What is left to gain: the
+  judge's clock input and its other bridges cost about 5% of the iterations over 60 us (65,785
+  without the judge), the latches' hold margins fix the bench's 20 ns step limit, which holds
+  about a third of the test-mode deck's time points, and the extraction of ludra_int1 costs half
+  as much again as its schematic (the test-mode run at half its CPU time, above). The main
+  command stays over its 15 minutes.
 - **The judge's bridges doubled the test-mode run (fixed).** With ludra_judge in d_cosim the
   selftest run at tt took 3,887 CPU-seconds and 1,678,678 Newton iterations, about twice the deck
   without the judge. Any A device did it: in copies of the deck a lone dac_bridge fed by a
