@@ -24,9 +24,10 @@ cdone done_late 0 10p
 
 .control
 set num_threads=1
-* ngspice lowers trtol from 7 to 1 in a deck that holds an A device (the judge's bridges), which
-* doubled this run's time points; xtrtol keeps the truncation tolerance of the analog decks
-set xtrtol=7
+* ngspice lowers trtol to 1 in a deck that holds an A device (the judge's bridges), which doubled
+* this run's time points; xtrtol keeps the truncation tolerance of the other whole-filter benches
+* (signoff/ludra.toml)
+set xtrtol=10
 save outp outn test cmp done pass done_late xdut.v1p xdut.v1n xdut.pre
 stop when v(done_late) > 0.8
 tran 10n 462u 0 20n

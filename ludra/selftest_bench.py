@@ -16,6 +16,8 @@ from .wave import WaveformError, read_table
 DECK = Path("benches/selftest.sp")
 JUDGE_SOURCES = [Path("benches/ludra_judge_cosim.sv"), Path("rtl/ludra_judge.sv")]
 JUDGE_IMAGE = "ludra_judge"
+# the truncation tolerance of every whole-filter bench, which the deck sets with xtrtol
+TRTOL = 10
 
 
 def deck_text(root, header, netlist):
@@ -36,8 +38,8 @@ def compile_judge(root, folder):
 
 def simulate(folder, text):
     run = run_deck(folder, "run", text)
-    if "Override trtol to 7" not in run.log:
-        raise WaveformError("ngspice did not keep trtol at 7 for the deck with the judge's A devices")
+    if f"Override trtol to {TRTOL}" not in run.log:
+        raise WaveformError(f"ngspice did not keep trtol at {TRTOL} for the deck with the judge's A devices")
     return run
 
 
