@@ -4,8 +4,8 @@ Ludra oscillation-based self-test at the transistor level, judged by ludra_judge
 * Supply, references and the usual rounded clock. The comparator's preamplifier takes the
 * StrongARM's gates to the rails, so its decided latch has one state only and long time steps at
 * the clock edges no longer swap it; with a 2 ns pulse clock, whose corners held the steps short
-* there, the deck took 807,079 Newton iterations at tt against 514,377 now (Design notes,
-* Comparator and clock generator).
+* there, the deck took 807,079 Newton iterations at tt against 516,924 with this clock, both at
+* trtol 7 (Design notes, Comparator and clock generator); at trtol 10 it took 394,235.
 .include benches/sources.spice
 .include benches/reference.spice
 ven en_s 0 pwl(0 0 0.5u 0 0.502u {vdd})

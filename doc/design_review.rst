@@ -79,7 +79,7 @@ so, and the part stands on the pending list (signoff/pending).
        seen a whole phi2 of the test (design notes).
      - Block benches comp_decision (0.5 mV decided in 8.6 ns at ss_cold with the preamplifier,
        against about 240 ns of phi1, from `signoff sim crossings/ludra_crossings.toml
-       comp_decision` on commit 777d624) and clkgen_phases (gap 8.89 ns at ss_cold with the
+       comp_decision` on commit eddeb2f) and clkgen_phases (gap 8.89 ns at ss_cold with the
        hand-written clock generator, from `make crossings` on commit 3363e08), run outside CI, as
        no row uses them. The selftest bench runs in CI and gives the ideal loop's
        46 clocks at every corner (R14).
@@ -128,10 +128,10 @@ so, and the part stands on the pending list (signoff/pending).
        charge that lets a step follow its regeneration (R14); a bench clock with rounded 2 ns
        edges instead of a pulse's corners, which cost 2.7 times the time points, in every
        whole-filter bench, the test-mode deck too since the comparator got its preamplifier
-       (R23; design notes, Simulation). The run of `.ci/run` on 777d624 took 2,408 s (40.1
-       minutes) with the model, the judge and its flow, and the run of 7b46dd7, with the same
-       circuits on a machine that ran every bench slower, 2,915 s, over the 45 minutes (open;
-       README, Run times).
+       (R23; design notes, Simulation); trtol 10 for every whole-filter bench, which took 29% off
+       the test-mode deck's Newton iterations. The run of `.ci/run` on c53a42b, at trtol 7, took
+       4,225 s, over the 45 minutes; the run of eddeb2f, at trtol 10 with the same circuits,
+       took 2,135 s (35.6 minutes) with the model, the judge and its flow (README, Run times).
      - Each bench prints cpu_s; the README's run-time table and the CI log's wall time.
    * - R13
      - Flip-flops that a long time step, a looser tolerance or KLU could flip raised an unbidden
@@ -141,13 +141,15 @@ so, and the part stands on the pending list (signoff/pending).
        gate, closed by a clocked inverter that is off while the gate is open, so no driver fights
        another; each held node is held only through a long device, at most about 7 uA, into
        200 fF, so no step of up to 20 ns can carry it across, and the bias latch's bok likewise
-       (at most 11 uA into 0.5 pF); cleared while en or bok is low; trtol 7, ngspice's
-       default. With 50 fF and strong hold devices, one 3.5 ns step flipped two held nodes and a
-       13 ns step the bias latch once the bench clock had no corners. The earlier pass-gate
+       (at most 11 uA into 0.5 pF); cleared while en or bok is low. Every whole-filter bench
+       runs at trtol 10 since eddeb2f (design notes, Simulation). With 50 fF and strong hold
+       devices, one 3.5 ns step flipped two held nodes and a 13 ns step the bias latch once the
+       bench clock had no corners. The earlier pass-gate
        latches flipped at trtol 7 to 10, and the NAND set-reset latches that came between them
        held 42 transistors a flip-flop (design notes, Simulation).
      - Every whole-filter run in CI (the posts fail a run whose precharge rises unbidden), with
-       KLU; start_up is met at every corner. Outside CI, startup and selftest at ss_cold with
+       KLU and trtol 10; start_up is met at every corner (31.2 us at worst, at ss_cold, in the CI
+       run of eddeb2f). Outside CI, startup and selftest at ss_cold with
        reltol 3e-3 and trtol 20, with a trial flip-flop or a trial layout (design notes,
        Simulation): no precharge rose unbidden, but the comparator's decision changed between
        strobes in both selftest runs (open).
@@ -191,7 +193,7 @@ so, and the part stands on the pending list (signoff/pending).
        model's noise fault would too if the model took OTA1 from the layout.
      - minor
      - Three cascode slips in ludra_ota aimed at pm_ota2, which the second OTA, simulated from its
-       schematic, carries. In the fault run of `.ci/run` on 777d624 at tt: both folding cascodes
+       schematic, carries. In the fault run of `.ci/run` on eddeb2f at tt: both folding cascodes
        ten times wider and longer gave 19.7 deg, ten times wider and six times longer 44.7
        deg, both caught; both 10 um long gave 71.6 deg against 88.3 without, not caught, and
        that case stands on the pending list as a miss. The model's fault
@@ -199,7 +201,7 @@ so, and the part stands on the pending list (signoff/pending).
        instead of W 16 um, L 2.5 um, a slip of the area that carries most of the flicker noise,
        in the ludra_ota leaf, which every block run of the model bench takes.
      - The faults check of signoff/ludra.toml: the sink slip raised the model's noise_uvrms to
-       268.8 to 330.3 (301.9 at tt) uVrms against at most 200 in the fault run of 777d624, caught.
+       268.8 to 330.3 (301.9 at tt) uVrms against at most 200 in the fault run of eddeb2f, caught.
    * - R18
      - The selftest run ends before the judge can decide on a period at the window's edge.
      - serious
@@ -213,9 +215,9 @@ so, and the part stands on the pending list (signoff/pending).
        corner runs only.
      - The selftest bench, rows selftest_pass (every corner) and selftest_mismatch (four
        samples): pass and periods_off 0 at the four corners (a count of 736 at tt, ss_cold and
-       ss_hot, 732 at ff_hot), pass with counts of 720 to 736 over the four samples, every run
-       stopped by 411.8 us in the CI run of 777d624. The logic bench's window-edge cases decide a 48-clock period (pass,
-       768) and a 44-clock one (pass, 704) in Icarus.
+       ss_hot, 730 at ff_hot), pass with counts of 720 to 736 over the four samples, every run
+       stopped by 411.8 us in the CI run of eddeb2f. The logic bench's window-edge cases decide
+       a 48-clock period (pass, 768) and a 44-clock one (pass, 704) in Icarus.
    * - R19
      - A supply ramp with en high left the ready chain in whatever state the ramp gave it.
      - serious
@@ -229,12 +231,15 @@ so, and the part stands on the pending list (signoff/pending).
        cells (182 cells) and writes them as the kit's transistor-level subcircuits
        (tools/judge_netlist.py), which the supply bench simulates in place of the judge, with the
        filter's clock running and test low. No hvt header: at ff_hot the whole IP drew
-       0.306 uA in power-down with the judge (0.307 uA in the CI run of 777d624), against 0.079 uA without it in the CI run of
-       35c63dc, so the judge's share is about 0.23 uA, below the 1 uA that would call for
-       the header. The clock tree that the stock flow adds is not in that netlist: in a deck
-       outside the benches the routed judge drew 0.57 uA at ff, 1.98 V and 125 C, once the kit's
+       0.307 uA in power-down with the judge in the CI run of c53a42b, at trtol 7, against
+       0.079 uA without it in the CI run of 35c63dc, at the same tolerance, so the judge's share
+       is about 0.23 uA, below the 1 uA that would call for the header. At trtol 10 the CI run
+       of eddeb2f gave 0.401 uA with the judge, as the average over 15 us of slowly settling
+       nodes follows the time steps (design notes, Simulation). The clock tree that the stock
+       flow adds is not in that netlist: in a deck outside the benches the routed judge drew 0.57 uA at ff, 1.98 V and 125 C, once the kit's
        clock gate put the tree behind the gate, and 3.42 uA before (design notes, Judge).
-     - Row i_powerdown (supply.ipd_ua at ff_hot) with the judge's cells, in the CI run of 777d624.
+     - Row i_powerdown (supply.ipd_ua at ff_hot) with the judge's cells, in the CI runs of
+       c53a42b and eddeb2f.
    * - R21
      - The crossings were not the specification's.
      - minor
@@ -255,7 +260,7 @@ so, and the part stands on the pending list (signoff/pending).
        integrator).
      - Row int1_pm_ota1 (loops.pm1_deg) of signoff/ludra_int1.toml, judged on the extraction at
        the four corners: 85.97, 87.62, 86.66 and 85.52 deg at tt, ss_cold, ss_hot and ff_hot in
-       the CI run of 777d624 (SIGNOFF PASS), with the comparator's first preamplifier stage as
+       the CI run of eddeb2f (SIGNOFF PASS), with the comparator's first preamplifier stage as
        the load on v1. The whole-filter loops bench keeps pm_ota1 in signoff/ludra.toml: 85.97
        deg at tt in the same run.
    * - R23
@@ -268,8 +273,11 @@ so, and the part stands on the pending list (signoff/pending).
        StrongARM's gates to the rails, so the decided latch has one state only, and a decision
        latch with weak keepers takes the decision only in a window after the strobe; the
        test-mode deck then runs on the rounded clock, with 64% of the Newton iterations of the
-       pulse deck at tt (514,377 against 807,079) (design notes, Comparator and clock generator; Simulation, the test-mode
-       run at half its CPU time).
+       pulse deck at tt (516,924 against 807,079 in the CI run of c53a42b) (design notes,
+       Comparator and clock generator; Simulation, the test-mode run at half its CPU time). With
+       trtol 10 for every whole-filter bench the selftest run at tt took 394,235 Newton
+       iterations and 1,007 CPU-seconds in the CI run of eddeb2f (design notes, Simulation, the
+       truncation tolerance).
      - The run-time table and the main command's wall time in the README; selftest_periods and
        selftest_periods_mismatch hold periods_off at 0 at every corner and sample.
    * - R24
@@ -303,10 +311,13 @@ so, and the part stands on the pending list (signoff/pending).
        iterations at tt, because ngspice lowers trtol from 7 to 1 in any deck that holds an A
        device.
      - serious
-     - `set xtrtol=7` in the selftest deck keeps the truncation tolerance of every other bench;
+     - `set xtrtol` in the selftest deck keeps the truncation tolerance of every other
+       whole-filter bench (7, and 10 since eddeb2f);
        the selftest bench fails when ngspice does not report the override (design notes,
        Simulation).
-     - The selftest bench's log and cpu_s: 1,544 CPU-seconds at tt in the CI run of e7a2502 (pulse clock), against 3,887 in a dev run without xtrtol; 1,105 in the CI run of 777d624 (rounded clock).
+     - The selftest bench's log and cpu_s: 1,544 CPU-seconds at tt in the CI run of e7a2502
+       (pulse clock), against 3,887 in a dev run without xtrtol; 1,891 in the CI run of c53a42b
+       (rounded clock, trtol 7) and 1,007 in that of eddeb2f (trtol 10).
    * - R28
      - The model's output noise crossed its limit at ff_hot: 217.0 uVrms against at most 200,
        with 191.5 to 198.7 at the other corners. The OTA's NMOS sinks carried 97.6% of its
@@ -314,6 +325,6 @@ so, and the part stands on the pending list (signoff/pending).
      - serious
      - Sinks of W 16 um and L 2.5 um (40 um2 against 21 um2) with their vcmb replicas at
        L 2.5 um, in ludra_ota and in the drawn first integrator (design notes, OTA and CMFB).
-     - Row noise at every corner: 151.2, 128.9, 159.2 and 176.2 uVrms at tt, ss_cold, ss_hot and ff_hot in the CI run
-       of 777d624 (model).
+     - Row noise at every corner: 151.2, 128.9, 159.2 and 176.2 uVrms at tt, ss_cold, ss_hot
+       and ff_hot in the CI run of eddeb2f (model).
 

@@ -45,7 +45,7 @@ oscillates at 46 clocks.
 
 ## Results
 
-All figures come from one run of `.ci/run` in a fresh clone of commit 777d624, every row at every
+All figures come from one run of `.ci/run` in a fresh clone of commit eddeb2f, every row at every
 corner and mismatch sample. "int1 extracted" is the whole filter with ludra_int1 from its
 extracted layout and every other block from its schematic, which is how every whole-filter
 testbench runs. "Extracted" is ludra_int1 alone from its layout. "Model" is the Python model with
@@ -54,22 +54,22 @@ ludra_comp schematics). "RTL" and "flow" are the judge in Icarus and after the s
 
 | row | limit | view | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| dc_gain | -0.3 to 0.3 dB | int1 extracted | 0.0039 | -0.0040 | 0.0005 | 0.0036 |
-| gain_50k | -3.25 to -2.75 dB | int1 extracted | -2.909 | -2.918 | -2.958 | -2.905 |
+| dc_gain | -0.3 to 0.3 dB | int1 extracted | 0.0039 | -0.0041 | 0.0006 | 0.0039 |
+| gain_50k | -3.25 to -2.75 dB | int1 extracted | -2.909 | -2.917 | -2.954 | -2.903 |
 | lowpass_typ | -3.25 to -2.75 dB | int1 extracted | -2.909 | | | |
-| thd | at most -55 dBc | int1 extracted | -85.1 | -82.2 | -85.3 | -82.6 |
-| wake_up | at most 50 us | int1 extracted | 31.2 | 32.2 | 31.7 | 31.7 |
-| start_up | at most 50 us | int1 extracted | 24.7 | 26.7 | 25.7 | 23.2 |
+| thd | at most -55 dBc | int1 extracted | -83.0 | -77.2 | -86.1 | -85.0 |
+| wake_up | at most 50 us | int1 extracted | 31.2 | 32.2 | 31.7 | 36.7 |
+| start_up | at most 50 us | int1 extracted | 24.7 | 31.2 | 25.7 | 23.7 |
 | pm_ota1 | at least 60 deg | int1 extracted | 86.0 | 87.6 | 86.6 | 85.5 |
 | pm_ota2 | at least 60 deg | int1 extracted | 88.3 | 90.9 | 89.1 | 87.6 |
 | pm_cmfb1 | at least 60 deg | int1 extracted | 87.8 | 88.5 | 87.4 | 87.9 |
 | pm_cmfb2 | at least 60 deg | int1 extracted | 90.0 | 87.7 | 90.9 | 89.6 |
 | int1_pm_ota1 | at least 60 deg | extracted | 86.0 | 87.6 | 86.7 | 85.5 |
-| i_active | at most 320 uA | int1 extracted | 164.9 | | | |
-| i_powerdown | at most 3 uA | int1 extracted, judge cells | | | | 0.307 |
+| i_active | at most 320 uA | int1 extracted | 165.5 | | | |
+| i_powerdown | at most 3 uA | int1 extracted, judge cells | | | | 0.401 |
 | noise | at most 200 uVrms | model | 151.2 | 128.9 | 159.2 | 176.2 |
 | selftest_pass | 1 | int1 extracted, judge RTL | 1 | 1 | 1 | 1 |
-| model_fosc | at most 3 % | model against int1 extracted | 0 | 0 | 0 | 0.58 |
+| model_fosc | at most 3 % | model against int1 extracted | 0 | 0 | 0 | 0.73 |
 | logic_bench (failures) | 0 | RTL | 0 | | | |
 | logic_cases | at least 6 | RTL | 17 | | | |
 | logic_reset (unknown bits) | 0 | RTL | 0 | | | |
@@ -77,17 +77,23 @@ ludra_comp schematics). "RTL" and "flow" are the judge in Icarus and after the s
 | flow_setup_slack | at least 0 ns | flow | 396.2 | | | |
 | flow_hold_slack | at least 0 ns | flow | 0.13 | | | |
 | tg_ron_swing (own) | at most 10 kohm | schematic | 0.87 | 2.71 | 1.39 | 0.39 |
-| vicm_release (own) | at most 30 mV | int1 extracted | 4.4 | 12.2 | 8.9 | 9.9 |
-| vicm_release_late (own) | at most 30 mV | int1 extracted | 4.5 | 12.6 | 9.0 | 10.4 |
+| vicm_release (own) | at most 30 mV | int1 extracted | 5.3 | 11.9 | 9.4 | 11.0 |
+| vicm_release_late (own) | at most 30 mV | int1 extracted | 5.4 | 11.9 | 9.5 | 11.0 |
 | selftest_periods (own) | 0 | int1 extracted | 0 | 0 | 0 | 0 |
 
 Over the mismatch samples at tt (six for the filter rows, four in test mode) the same run gave
-dc_gain 0.0020 to 0.0075 dB, gain_50k -2.920 to -2.909 dB, thd -88.1 to -81.0 dBc, and pass in
+dc_gain 0.0022 to 0.0077 dB, gain_50k -2.920 to -2.910 dB, thd -86.7 to -83.4 dBc, and pass in
 all four test-mode samples with periods of 45 to 46 clocks (counts 720 to 736) and no period off;
 the untrimmed output offset is 10.8 mV at three sigma. The flow figures are the worst over the
 slow and fast Liberty corners, and the logic and flow rows are judged once. The stretch rows
-thd_stretch (at most -66 dBc) and wake_up_stretch (at most 40 us) are met, at -82.2 dBc and
-32.2 us at their worst corners. Per-run figures of the test mode are in the datasheet.
+thd_stretch (at most -66 dBc) and wake_up_stretch (at most 40 us) are met, at -77.2 dBc
+(ss_cold) and 36.7 us (ff_hot) at their worst corners. Every whole-filter bench runs at ngspice's
+truncation tolerance trtol 10 (Run times); the CI run of c53a42b, the same circuits at trtol 7,
+gave the same verdicts with thd -85.1 / -82.2 / -85.3 / -82.6 dBc, wake_up 31.7 us at ff_hot,
+start_up 26.7 us at ss_cold and i_powerdown 0.307 uA; the others moved less (vicm_release by at
+most 1.1 mV, the test-mode counts by at most 3 clocks, dc_gain and gain_50k by at most 0.004 dB;
+design notes, Simulation, the truncation tolerance). Per-run figures of the test mode are in the
+datasheet.
 int1_pm_ota1 comes from benches/int1_loops.sp, a loop bench of the extracted ludra_int1 alone with
 its next stage and its bias built in the deck, and pm_ota1 from the whole-filter loops bench: both
 gave 85.97 deg at tt.
@@ -96,9 +102,9 @@ The model beside the transistors, in the same run, as a check of the model outsi
 
 | figure | view | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC gain (dB) | int1 extracted | 0.0037 | -0.0040 | 0.0005 | 0.0036 |
+| DC gain (dB) | int1 extracted | 0.0039 | -0.0041 | 0.0006 | 0.0039 |
 | DC gain (dB) | model | -0.0036 | -0.0031 | -0.0050 | -0.0058 |
-| gain at 50 kHz (dB) | int1 extracted | -2.909 | -2.917 | -2.955 | -2.904 |
+| gain at 50 kHz (dB) | int1 extracted | -2.909 | -2.917 | -2.954 | -2.903 |
 | gain at 50 kHz (dB) | model | -3.008 | -3.008 | -3.011 | -3.009 |
 | test-mode period (clocks) | int1 extracted | 46 | 46 | 46 | 45.7 |
 | test-mode period (clocks) | model | 46 | 46 | 46 | 46 |
@@ -123,16 +129,14 @@ make test            # the tests of the measurement code, the model and the plot
 
 Both install the Python packages of requirements.txt first; `make typical` draws ludra_int1 and
 writes the judge as the kit's cells first. Each bench writes to its own folder under
-build/typical/ and ends with a line per row. In a fresh clone of 777d624 with an empty HOME, on
-this machine of 8 cores, `make -j8 typical` took 1,024 s (17.1 minutes) and exited with 0, every
-row at tt met. Every bench but selftest was done within 316 s (supply the last); the selftest run
-at tt, 1,008 CPU-seconds on one core, is the rest of the wall time, so the main command does not
-finish within the 15 minutes that it is to take. In a fresh clone of 7b46dd7, with two 60 us dev
-decks running beside it during its first seven minutes, it took 1,387 s and exited with 0, the
-selftest run 1,368 CPU-seconds at about the same count of Newton iterations: the machine's speed
-moves this figure by tens of percent (design notes, Simulation, the main command over its 15
-minutes). Before the comparator's preamplifier, with the pulse clock in the test-mode deck, it
-took 1,510 s (e7a2502).
+build/typical/ and ends with a line per row. In a fresh clone of eddeb2f with an empty HOME, on
+this machine of 8 cores, `make -j8 typical` took 758 s (12.6 minutes) and exited with 0, every
+row at tt met (26 rows). Every bench but selftest was done within about 240 s (supply the last);
+the selftest run at tt, 745 CPU-seconds on one core, is the rest of the wall time. Before the
+truncation tolerance went to 10, a fresh clone of a commit with the same circuits at trtol 7
+(not on main) took 1,024 s (17.1 minutes), and before the comparator's preamplifier, with the
+pulse clock in the test-mode deck, 1,510 s (e7a2502) (design notes, Simulation, the main command
+over its 15 minutes).
 
 Other jobs: `make signoff` runs both sign-offs as CI does, `make bench B=thd C=ss_cold` one bench
 at one corner, `make records` the model's long records (doc/records.md), `make plots` the
@@ -154,7 +158,7 @@ layout), benches and faults and adds the project's own rows (tg_ron_swing, vicm_
 vicm_release_late, selftest_periods and selftest_periods_mismatch). The planted faults are three
 cascode slips in ludra_ota aimed at pm_ota2, a slip of the OTA's NMOS sinks aimed at the model's
 noise, a judge that counts 15 periods aimed at the logic bench, and
-a layout slip of ludra_int1 caught by LVS. In the fault run of `.ci/run` on 777d624 the sink slip
+a layout slip of ludra_int1 caught by LVS. In the fault run of `.ci/run` on eddeb2f the sink slip
 raised the model's noise to 268.8 to 330.3 uVrms over the corners, the 15-period judge gave 37
 failures in the logic bench, and the cascode slips ten times wider and longer
 (ota_cascode_area) and ten times wider and six times longer (ota_cascode_wide) brought pm_ota2 to
@@ -166,41 +170,41 @@ PASS for ludra_int1 and SIGNOFF OPEN for the whole filter.
 ## Run times
 
 Each whole-filter bench prints its simulated time and the CPU time of its run (cpu_s). CPU
-seconds in the CI run of 777d624, eight runs sharing the eight cores:
+seconds in the CI run of eddeb2f, eight runs sharing the eight cores:
 
 | bench | simulated | CPU s at tt | CPU s, all runs |
 |---|---|---|---|
-| selftest | 411 us, stopped once done rises | 1,105 | 9,456 (8 runs) |
-| thd | 145 us | 236 | 2,539 (10) |
-| response | 100 us | 168 | 1,719 (10) |
-| dcgain | 85 us | 121 | 1,261 (10) |
-| supply, with the judge's cells | 60 us | 288 | 545 (2) |
-| startup | 80 us | 99 | 427 (4) |
-| wakeup | 80 us | 141 | 545 (4) |
-| wakeup_late | 80 us | 148 | 570 (4) |
-| flow (stock OpenROAD flow) | | 148 | 148 (1) |
-| loops | AC | 21 | 110 (4) |
-| model (block runs) | | 8 | 33 (4) |
-| logic (Icarus) | | 0.3 | 0.3 (1) |
+| selftest | 411 us, stopped once done rises | 1,007 | 8,379 (8 runs) |
+| thd | 145 us | 161 | 1,936 (10) |
+| response | 100 us | 138 | 1,420 (10) |
+| dcgain | 85 us | 123 | 1,223 (10) |
+| supply, with the judge's cells | 60 us | 246 | 486 (2) |
+| startup | 80 us | 98 | 517 (4) |
+| wakeup | 80 us | 94 | 484 (4) |
+| wakeup_late | 80 us | 97 | 455 (4) |
+| flow (stock OpenROAD flow) | | 126 | 126 (1) |
+| loops | AC | 20 | 117 (4) |
+| model (block runs) | | 8 | 32 (4) |
+| logic (Icarus) | | 0.2 | 0.2 (1) |
 
-The run took 2,408 s (40.1 minutes) of wall time, within the 45 that CI is to take; the run of
-e7a2502, before the comparator's preamplifier, took 2,501 s. The whole filter's benches took about
-17,400 CPU-seconds, of which the eight selftest runs took 9,456 (11,661 in the run of e7a2502);
-the selftest run at ss_cold, 1,900 CPU-seconds, is the longest. The test-mode deck runs on the
-rounded clock of the other benches since the comparator got its preamplifier, which takes the
-StrongARM's gates to the rails so that its decided latch has one state only: at tt it took
-514,377 Newton iterations against 807,079 with the 2 ns pulse clock that it needed before (design
-notes, Comparator and clock generator; Simulation). The run of `.ci/run` in a fresh clone
-of 7b46dd7, whose only change to a bench is the judge's count out of d_cosim in steps of 16 in the
-test-mode deck, took 2,915 s (48.6 minutes), over the 45, and exited with 0 with the same verdicts
-and the same figures but in test mode (counts of 721 to 736, the model's fosc error 0.72% at
-ff_hot, every run pass with no period off). In that run every bench took more CPU time than in
-the run of 777d624 (21,458 against 17,352 CPU-seconds in all; dcgain at tt, which the change does
-not touch, 196 against 121), so the machine ran slower; the selftest run at ss_cold, 2,424
-CPU-seconds, set its wall time. ngspice lowers trtol from 7 to 1 in any deck
-that holds an XSPICE device, which doubled the selftest run with the judge in d_cosim (3,887
-CPU-seconds at tt in a dev run); the deck sets xtrtol back to 7, the value of every other bench
-(design notes, Simulation).
+The run took 2,135 s (35.6 minutes) of wall time, within the 45 that CI is to take. The whole
+filter's benches took about 15,200 CPU-seconds, of which the eight selftest runs took 8,379; the
+selftest run at ss_cold, 1,737 CPU-seconds, is the longest, as every bench takes about twice the
+Newton iterations at ss_cold that it takes at tt. Every whole-filter bench runs at trtol 10, where
+ngspice's default is 7: on 60 us of the test-mode deck that took 29% off the Newton iterations at
+tt and at ss_cold, and over the whole selftest run at tt 394,235 iterations against 516,924. The
+CI run of c53a42b, the same circuits at trtol 7, took 4,225 s (70.4 minutes), over the 45, with
+the same verdicts: about 31,600 CPU-seconds in all, its selftest run at ss_cold 3,550, with dev
+runs beside it from its 40th minute on. In that run the eight runs sharing the cores took 3.66 ms a Newton iteration at tt, twice what one run alone takes
+on this machine (1.78 ms), against 2.55 ms in the run of eddeb2f, so CI's wall time moves with
+the machine as well as with the iterations (design notes, Simulation: the truncation tolerance;
+CI over its 45 minutes). The test-mode deck runs on the rounded clock of the other benches since
+the comparator got its preamplifier, which takes the StrongARM's gates to the rails so that its
+decided latch has one state only; with the 2 ns pulse clock that it needed before it took 807,079
+Newton iterations at tt (design notes, Comparator and clock generator). ngspice lowers trtol to
+1 in any deck that holds an XSPICE device, which doubled the selftest run with the judge in
+d_cosim (3,887 CPU-seconds at tt in a dev run); the deck sets xtrtol to the value of every other
+whole-filter bench (design notes, Simulation).
 
 ## Where the rest lives
 

@@ -22,7 +22,7 @@ crossings, the release from power-down by up to 25 ns, and the output common mod
 precharge release to 8.7 mV at ff_hot_low (4.5 mV before), as the larger sink gates slow the
 common-mode loop's correction per clock. The two comparator rows come from a later run,
 `signoff sim crossings/ludra_crossings.toml comp_decision` on the comparator with its
-preamplifier (commit 777d624); the other rows were not rerun, as no other cell changed.
+preamplifier (commit eddeb2f); the other rows were not rerun, as no other cell changed.
 
 | row | limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|

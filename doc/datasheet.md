@@ -12,8 +12,8 @@ Every figure below says where it comes from. "Extracted" means the whole filter 
 first integrator (ludra_int1) from its extracted layout and every other block from its schematic,
 which is how every whole-filter testbench runs. "Model" means the Python model of the filter. The
 plots are made by `make plots` from the runs of `make -j8 typical` at tt in a fresh clone of
-commit 7b46dd7, and each names its runs in its caption. Figures in the text without a named run
-come from the run of `.ci/run` of 777d624 (extracted).
+commit eddeb2f, and each names its runs in its caption. Figures in the text without a named run
+come from the run of `.ci/run` of eddeb2f (extracted).
 
 ## Block diagram
 
@@ -83,31 +83,34 @@ ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low).
 
 The min and max columns are the least and greatest figure over the four corners, with the corner
 in parentheses, and typical is tt. Each row names its testbench figure and the view. Every figure
-comes from the run of `.ci/run` in a fresh clone of commit 777d624, every row at every corner and
-mismatch sample.
+comes from the run of `.ci/run` in a fresh clone of commit eddeb2f, every row at every corner and
+mismatch sample. Every whole-filter run takes ngspice's truncation tolerance trtol 10; the same
+circuits at trtol 7 (the CI run of c53a42b) gave a THD of -85.1 dBc at tt and -82.2 dBc at
+ss_cold, a wake-up of 31.7 us at ff_hot, a start-up of 26.7 us at ss_cold and a power-down
+current of 0.307 uA, which shows how far the simulation itself moves those figures.
 
 | parameter | min | typical | max | unit | figure, view |
 |---|---|---|---|---|---|
-| DC gain (settled outputs at +0.5 and -0.5 V) | -0.0040 (ss_cold) | 0.0039 | 0.0039 (tt) | dB | dcgain.gain_db, extracted |
-| gain at 50 kHz relative to DC | -2.958 (ss_hot) | -2.909 | -2.905 (ff_hot) | dB | response.g50k_db, extracted |
-| THD, 20 kHz at 1 Vpp | | -85.1 | -82.2 (ss_cold) | dBc | thd.thd_dbc, extracted |
-| wake-up from enable to within 1 mV, 0.5 V input | | 31.2 | 32.2 (ss_cold) | us | wakeup.wake_us, extracted |
-| start-up after the supply ramp | 23.2 (ff_hot) | 24.7 | 26.7 (ss_cold) | us | startup.ready_us, extracted |
-| active supply current | | 164.9 | | uA | supply.iactive_ua, extracted, tt only |
-| power-down supply current, with the judge | | | 0.307 (ff_hot) | uA | supply.ipd_ua, extracted with the judge's synthesised cells, ff_hot only |
+| DC gain (settled outputs at +0.5 and -0.5 V) | -0.0041 (ss_cold) | 0.0039 | 0.0039 (ff_hot) | dB | dcgain.gain_db, extracted |
+| gain at 50 kHz relative to DC | -2.954 (ss_hot) | -2.909 | -2.903 (ff_hot) | dB | response.g50k_db, extracted |
+| THD, 20 kHz at 1 Vpp | | -83.0 | -77.2 (ss_cold) | dBc | thd.thd_dbc, extracted |
+| wake-up from enable to within 1 mV, 0.5 V input | | 31.2 | 36.7 (ff_hot) | us | wakeup.wake_us, extracted |
+| start-up after the supply ramp | 23.7 (ff_hot) | 24.7 | 31.2 (ss_cold) | us | startup.ready_us, extracted |
+| active supply current | | 165.5 | | uA | supply.iactive_ua, extracted, tt only |
+| power-down supply current, with the judge | | | 0.401 (ff_hot) | uA | supply.ipd_ua, extracted with the judge's synthesised cells, ff_hot only |
 | OTA1 phase margin | 85.5 (ff_hot) | 86.0 | 87.6 (ss_cold) | deg | loops.pm1_deg, extracted |
 | OTA1 phase margin, drawn integrator alone | 85.5 (ff_hot) | 86.0 | 87.6 (ss_cold) | deg | int1_loops pm1_deg, ludra_int1 extracted alone |
 | OTA2 phase margin | 87.6 (ff_hot) | 88.3 | 90.9 (ss_cold) | deg | loops.pm2_deg, extracted |
 | integrated output noise, 1 Hz to 50 kHz (estimate) | 128.9 (ss_cold) | 151.2 | 176.2 (ff_hot) | uVrms | model.noise_uvrms, model |
 | output offset, untrimmed | | | 10.8 | mV | dcgain.offset_mv, 3 sigma of six samples at tt, extracted |
 | test-mode period | 45.7 (ff_hot) | 46 | 46 | clocks | selftest.period_clocks, extracted |
-| test-mode frequency | 43.48 | 43.48 | 43.73 (ff_hot) | kHz | selftest.fosc_khz, extracted |
-| test-mode frequency, model against transistors | 0 | 0 | 0.58 (ff_hot) | % | selftest.fosc_err_pct, model |
-| self-test count of a healthy part, 16 periods | 732 (ff_hot) | 736 | 736 | clocks | selftest.count, extracted with the judge's RTL |
+| test-mode frequency | 43.48 | 43.48 | 43.80 (ff_hot) | kHz | selftest.fosc_khz, extracted |
+| test-mode frequency, model against transistors | 0 | 0 | 0.73 (ff_hot) | % | selftest.fosc_err_pct, model |
+| self-test count of a healthy part, 16 periods | 730 (ff_hot) | 736 | 736 | clocks | selftest.count, extracted with the judge's RTL |
 | self-test verdict of a healthy part | pass | pass | pass | | selftest.pass, extracted with the judge's RTL |
 
-Over the six mismatch samples at tt the same run gave a DC gain of 0.0020 to 0.0075 dB, a gain at
-50 kHz of -2.920 to -2.909 dB and a THD of -88.1 to -81.0 dBc. Over four mismatch samples in test
+Over the six mismatch samples at tt the same run gave a DC gain of 0.0022 to 0.0077 dB, a gain at
+50 kHz of -2.920 to -2.910 dB and a THD of -86.7 to -83.4 dBc. Over four mismatch samples in test
 mode the period was 45 to 46 clocks, with no period more than one clock from the median, and the
 judge passed each (counts of 720 to 736).
 
@@ -133,8 +136,8 @@ OTA-side plates sit at vcmi (about 0.45 V) and the outputs at vcm. ibias and en 
 order. Once en is high and the reference current flows, ludra_bias raises bok when vcm and vcmi
 have settled. The clock generator releases the precharge two to three clocks after bok, so the
 filter starts from zero differential state with the OTA inputs already at their operating
-level. A 0.5 V differential input then settles to within 1 mV in 31.2 us at tt and 32.2 us at
-worst (wakeup.wake_us, extracted).
+level. A 0.5 V differential input then settles to within 1 mV in 31.2 us at tt and 36.7 us at
+worst, at ff_hot (wakeup.wake_us, extracted).
 
 ![Wake-up from enable at tt](ludra_wakeup.png)
 
@@ -152,7 +155,7 @@ capacitors tie vcm to vcmi, so as long as vcm moves the vcmi buffer carries the 
 stays low. That holds through a supply ramp too, where vcm follows vdd/2. The window references
 go off about 300 ns after bok is set, so the detector adds about 0.3 uA in operation (a figure not measured
 on its own by any testbench). At release
-the OTA input common mode is within 12.7 mV of its settled level at every corner, also with
+the OTA input common mode is within 11.9 mV of its settled level at every corner, also with
 ibias arriving 5 us after en (wakeup.vicm_err_mv and wakeup_late.vicm_err_mv,
 extracted).
 
@@ -165,26 +168,27 @@ While test is high the input switches open and the integrators are precharged fo
 The damping capacitor Cq drops from 13 to 8 units, which raises Q to about 1.17. The comparator
 strobes v1 at the end of phi2, and in the next phi1 its decision switches the input capacitors to
 trefp and trefn straight or crossed. It is a three-stage preamplifier, on only while the test is
-active (about 7 uA at tt, 2.2 uA at ss_cold and 12.7 uA at ff_hot, read by hand from the supply
-current of the comp_decision deck of commit 777d624, schematic), which drives a StrongARM latch's gates to the
+active (6.9 uA at tt, 2.2 uA at ss_cold and 12.6 uA at ff_hot, schematic: the supply current of
+the comp_decision deck of eddeb2f with test high before the first strobe, read with a measure
+added to a copy of the deck), which drives a StrongARM latch's gates to the
 rails, and a decision latch that takes the StrongARM's decision in the first 25 to 36 ns after the
 strobe. It decides 0.5 mV within 8.6 ns at the slowest crossing and kicks v1 by at most 0.011 mV
-(Ludra crossings, schematic). The feedback is positive, so the biquad settles into a relay
+(Ludra crossings, schematic, run on eddeb2f). The feedback is positive, so the biquad settles into a relay
 oscillation whose period is a whole number of clocks. The ideal loop gives 46 clocks (43.5 kHz),
 and a shift of the pole frequency by 2% moves the period by about one clock. At tt v1 swings
 703 mV and v2 568 mV peak, differential (selftest.amp_mv and amp2_mv, extracted).
 
 ![Test-mode oscillation at tt](ludra_selftest.png)
 
-Every test-mode run of the CI run of 777d624 (extracted, the judge's RTL in d_cosim):
+Every test-mode run of the CI run of eddeb2f (extracted, the judge's RTL in d_cosim):
 
 | run | pass | count | period (clocks) | fosc (kHz) | periods off | model's fosc error (%) | v1, v2 peak (mV) |
 |---|---|---|---|---|---|---|---|
 | tt | 1 | 736 | 46 | 43.48 | 0 | 0 | 703, 568 |
 | ss_cold | 1 | 736 | 46 | 43.48 | 0 | 0 | 701, 567 |
 | ss_hot | 1 | 736 | 46 | 43.48 | 0 | 0 | 697, 565 |
-| ff_hot | 1 | 732 | 45 to 46 | 43.73 | 0 | 0.58 | 706, 571 |
-| tt, sample 1 | 1 | 734 | 46 | 43.48 | 0 | | 703, 568 |
+| ff_hot | 1 | 730 | 45 to 46 | 43.80 | 0 | 0.73 | 707, 571 |
+| tt, sample 1 | 1 | 732 | 45 to 46 | 43.80 | 0 | | 704, 569 |
 | tt, sample 2 | 1 | 736 | 46 | 43.48 | 0 | | 703, 568 |
 | tt, sample 3 | 1 | 732 | 45 to 46 | 43.73 | 0 | | 704, 569 |
 | tt, sample 4 | 1 | 720 | 45 | 44.44 | 0 | | 703, 568 |
@@ -216,7 +220,7 @@ new rise of test starts a fresh test from zero.
 
 ludra_int1 is drawn with its OTA, CMFB, switches and a common-centroid capacitor array of 14 by 15
 units inside a ring of dummy units. It passes DRC (KLayout and Magic) and LVS (netgen), and
-`signoff run signoff/ludra_int1.toml` in the CI run of 777d624 reported an area of 100,810 um2 and
+`signoff run signoff/ludra_int1.toml` in the CI run of eddeb2f reported an area of 100,810 um2 and
 4,665 fF of extracted wiring. The rest of the filter is not drawn yet. At tt the extracted wiring
 moves the gain at 50 kHz from -3.003 dB (schematic, in the review of the drawn first integrator,
 design review R26) to -2.909 dB.

@@ -508,7 +508,10 @@ schematic simulations at tt unless a corner is named.
   70 to 80 ns after a clock edge where the steps are long (periods_off 4 and 2, one period of 5
   clocks). Only the decision was saved in those runs, so which of the comparator's latches was
   carried across (the StrongARM, as in the traced flip under Comparator and clock generator, or
-  the SR latch) is not known.
+  the SR latch) is not known. With the comparator's preamplifier and decision latch, every
+  whole-filter run now takes trtol 10 (The truncation tolerance, for CPU time, below), and in the
+  CI run of eddeb2f no precharge rose unbidden and every test-mode run at the four corners and
+  four samples had periods_off 0; reltol 3e-3 and trtol 20 were not run again.
 - **The clock source's corners, for CPU time.** The benches' clock was a 2 ns pulse, whose four
   corners a clock are breakpoints: at each, ngspice restarts at first order with a short step. In
   20 us of the dcgain bench at tt, 77% of the 131 time points a clock lay in the 20 ns after the
@@ -602,7 +605,7 @@ schematic simulations at tt unless a corner is named.
      the clock edges are longer, but each needs more Newton iterations (7.6 a time point tried,
      against 4.9). Over 60 us the window's own closing edge cost 4.5% of the iterations with 98 fF
      on its delay node (74,446 against 71,126 with 50 fF, which is kept; the kept design took
-     514,377 Newton iterations at tt in the CI run of 777d624, 64%), and between the edges
+     516,924 Newton iterations at tt in the CI run of c53a42b, 64%), and between the edges
      the steps are held at the bench's 20 ns limit, which the latches' hold margins assume. The
      half is not reached; this attempt brings the run to two thirds.
   Three other levers were measured on 60 us of the pulse deck at tt and not taken. Device bypass
@@ -611,6 +614,32 @@ schematic simulations at tt unless a corner is named.
   changed nothing. The drawn integrator's extraction costs half as much again as its schematic
   (125 against 83 CPU-seconds, both with bypass; 1,974 wiring capacitors and 53 more transistors,
   as the fingers are extracted one by one), but the extraction is the view to be signed off.
+- **The truncation tolerance, for CPU time.** Every whole-filter bench ran at trtol 7, ngspice's
+  default. On 60 us of the test-mode deck (dev copies of the selftest deck of c53a42b, the judge
+  in d_cosim, one option changed at a time), the Newton iterations at tt were 70,249 at trtol 7,
+  50,245 at 10, 41,314 at 14 and 37,292 at 20, and at ss_cold 122,277 at 7, 87,462 at 10 and
+  74,905 at 14; at tt the rejected time points fell from 2,415 to 1,046 at trtol 10. Three other
+  levers gave less and are not taken: abstol 1e-10 took 8% off the iterations at trtol 7 and
+  nothing at trtol 10 (50,056); moving every coupling capacitor under 1 fF of the extracted
+  ludra_int1 (1,546 of 1,974, 0.32 of 4.67 pF) to ground took 5% off (66,904), and the extraction
+  is the view to be signed off; ludra_int1 from its schematic took 77,898 iterations, more than
+  the extraction, in less CPU time (170 against 207 CPU-seconds side by side). Fix: trtol 10 for
+  every whole-filter bench (signoff/ludra.toml) and xtrtol 10 in the test-mode deck. The runs of
+  `.ci/run` of c53a42b (trtol 7) and eddeb2f (trtol 10), with the same circuits, give the cost of
+  the looser tolerance in the figures: thd at ss_cold -82.2 against -77.2 dBc and at tt -85.1
+  against -83.0 dBc (over the corners and samples thd moved by -4.0 to +4.9 dB, both ways),
+  wake_up at ff_hot 31.7 against 36.7 us, start_up at ss_cold 26.7 against 31.2 us, i_powerdown
+  0.307 against 0.401 uA, i_active 164.9 against 165.5 uA, vicm_release at most 12.2 against
+  11.9 mV, and test-mode counts that moved by up to 3 clocks in one run (tt sample 3, 735 against
+  732); dc_gain and gain_50k moved by at most 0.0004 and 0.004 dB, and the phase margins, from
+  AC runs, not at all. Every row stays met; of the rows that moved, the stretch rows come nearest
+  to their limits, wake_up_stretch at ff_hot (36.7 against at most 40 us) and thd_stretch at
+  ss_cold (-77.2 against at most -66 dBc). These moves are the simulation's accuracy at these
+  tolerances, not the circuit's: THD near -80 dBc, a wake-up read against a 1 mV band, where one
+  clock more or less moves the figure by 0.5 us, and a power-down current averaged over 15 us of
+  slowly settling nodes all follow the time steps. At trtol 14 (a dev clone, dcgain and thd at tt
+  and startup at ss_cold) thd at tt gave -82.3 dBc and start_up at ss_cold 26.7 us; it was not
+  taken, as trtol 10 already brought CI within its 45 minutes.
 - **CI over its 45 minutes.** The run of `.ci/run` in a fresh clone of 35c63dc took 3,776 s
   (63 minutes) with the same whole-filter circuits and decks that took 2,978 and 3,059 s before,
   and gave the same figures. Cause: the eight selftest runs, 18,174 of its 28,656 CPU-seconds,
@@ -620,38 +649,55 @@ schematic simulations at tt unless a corner is named.
   flow, took 2,562 s and 2,501 s (42.7 and 41.7 minutes): the selftest runs stop once done rises
   (412 us against 439 us) and took 1,292 to 1,558 CPU-seconds each in e7a2502's run, 11,661 in
   all; the rest of the difference from 35c63dc's run was not traced. With the comparator's
-  preamplifier and the rounded clock in the test-mode deck, the run of 777d624 took 2,408 s
-  (40.1 minutes), its selftest runs 778 to 1,900 CPU-seconds each and 9,456 in all. The run of
-  7b46dd7 (open), with the same circuits, took 2,915 s (48.6 minutes), over the 45: every bench
-  took more CPU time (21,458 against 17,352 CPU-seconds in all, dcgain at tt 196 against 121,
-  which the change between the two commits does not touch), and the selftest run at ss_cold,
-  2,424 CPU-seconds against 1,900, set the wall time. The longest run, at ss_cold, leaves no
-  room for a machine a quarter slower.
-- **The main command over its 15 minutes (open).** `make -j8 typical` runs every bench once at
-  tt; every bench but selftest is done within about 5 minutes, and the selftest run at tt, one
-  ngspice run on one core, is the rest of the wall time. Three attempts, each in a fresh clone
-  with an empty HOME on this machine of 8 cores:
+  preamplifier and the rounded clock in the test-mode deck, a run on a commit of the same
+  circuits that is not on main took 2,408 s (40.1 minutes), its selftest runs 778 to 1,900
+  CPU-seconds each and 9,456 in all, and a run with the judge's count in steps of 16 as well
+  (also not on main) took 2,915 s (48.6 minutes), every bench slower (21,458 against 17,352
+  CPU-seconds in all), with the same verdicts. The run of c53a42b, which holds both, took 4,225 s
+  (70.4 minutes), over the 45, with the same verdicts: its eight selftest runs took 1,168 to 3,550
+  CPU-seconds, at tt 1,891 for 516,924 Newton iterations (3.66 ms each, where a 60 us deck alone
+  on the same machine took 1.78 ms each), and the one at ss_cold, 3,550 CPU-seconds for 925,455
+  iterations, set the wall time; dev runs of 60 us ran beside it from its 40th minute on. The
+  eight runs that share the cores slow one another by a factor that moved from about 1.1 to 2
+  between runs, so the wall time of CI follows the machine as much as the count of iterations.
+  Fix: trtol 10 (The truncation tolerance, for CPU time, above). The run of eddeb2f took 2,135 s
+  (35.6 minutes), exit 0: its selftest runs took 627 to 1,737 CPU-seconds (at tt 1,007 for
+  394,235 Newton iterations, 2.55 ms each; at ss_cold 1,737 for 684,566), 8,379 in all, and the
+  whole filter's benches 15,176. The selftest run at ss_cold stays the longest: every bench takes
+  about twice the iterations at ss_cold that it takes at tt, and in the test-mode deck most of the
+  extra time points fall in the 20 ns after the clock's rise (1,961 points there over 80 clocks at
+  ss_cold against 285 at tt, at trtol 10), where phi2 falls, phi1 rises after a wider gap than at
+  tt, and the StrongARM's strobe kicks the preamplifier's rail output ap from 1.59 to 1.12 V, which
+  recovers over some 15 ns (traced in a 22 us dev run at ss_cold).
+- **The main command over its 15 minutes (met at the fourth attempt).** `make -j8 typical` runs
+  every bench once at tt; every bench but selftest is done within about 4 to 5 minutes, and the
+  selftest run at tt, one ngspice run on one core, is the rest of the wall time. Four attempts,
+  each in a fresh clone with an empty HOME on this machine of 8 cores:
   1. With the 2 ns pulse clock in the test-mode deck (e7a2502): 1,510 s, the selftest run 1,496
      CPU-seconds.
   2. The comparator's preamplifier and decision latch, and the rounded clock in the test-mode
-     deck (777d624): 1,024 s (17.1 minutes), exit 0, the selftest run 1,008 CPU-seconds, the other
-     benches done within 316 s.
+     deck (a commit of the circuits of c53a42b, not on main): 1,024 s (17.1 minutes), exit 0, the
+     selftest run 1,008 CPU-seconds, the other benches done within 316 s.
   3. The judge's count out of d_cosim in steps of 16 until done, as each change of a d_cosim output
-     is an event that the analog steps stop at (7b46dd7): over 60 us of the deck at tt a count
+     is an event that the analog steps stop at (in c53a42b): over 60 us of the deck at tt a count
      held at zero took 2.5% off the Newton iterations (69,337 against 71,126), but over the whole
-     run at tt no saving showed: 517,230 Newton iterations against 514,377 in the CI run of
-     777d624. In a fresh clone of 7b46dd7 the main command took 1,387 s (exit 0, the selftest run
-     1,368 CPU-seconds), with two 60 us dev decks running beside it during its first seven
+     run at tt no saving showed: 517,230 Newton iterations in a run on a commit not on main, and
+     516,924 in the CI run of c53a42b, against 514,377 with the count whole. The main command
+     took 1,387 s (exit 0, the selftest run 1,368 CPU-seconds) in a fresh clone of a commit with
+     this change (not on main), with two 60 us dev decks running beside it during its first seven
      minutes.
-  The machine's own speed moved the figure as much as the attempts did: the same 60 us dev deck
-  took 122.5 CPU-seconds beside the selftest run of attempt 2 and 135.5 alone half an hour later,
-  and the selftest run of 777d624 took 1,008 CPU-seconds in attempt 2 and 1,105 in CI with eight
-  runs sharing the cores, at the same 514,000 or so Newton iterations. What is left to gain: the
-  judge's clock input and its other bridges cost about 5% of the iterations over 60 us (65,785
-  without the judge), the latches' hold margins fix the bench's 20 ns step limit, which holds
-  about a third of the test-mode deck's time points, and the extraction of ludra_int1 costs half
-  as much again as its schematic (the test-mode run at half its CPU time, above). The main
-  command stays over its 15 minutes.
+  4. trtol 10 for every whole-filter bench and the test-mode deck (eddeb2f; The truncation
+     tolerance, for CPU time, above): 758 s (12.6 minutes), exit 0, all 26 rows at tt met, the
+     selftest run 745 CPU-seconds and 394,235 Newton iterations, the other benches done within
+     about 240 s.
+  The machine's own speed moves the figure too: the same 60 us dev deck took 122.5 CPU-seconds
+  beside the selftest run of attempt 2 and 135.5 alone half an hour later, and on the day of
+  attempt 4 a 60 us dev deck of c53a42b at trtol 7 took 125.1 alone (70,249 Newton iterations).
+  What is left to gain, if a slower machine needs it: the judge's clock input
+  and its other bridges cost about 5% of the iterations over 60 us (65,785 without the judge), the
+  latches' hold margins fix the bench's 20 ns step limit, which holds about a third of the
+  test-mode deck's time points, and the extraction of ludra_int1 costs half as much again as its
+  schematic (the test-mode run at half its CPU time, above).
 - **The judge's bridges doubled the test-mode run (fixed).** With ludra_judge in d_cosim the
   selftest run at tt took 3,887 CPU-seconds and 1,678,678 Newton iterations, about twice the deck
   without the judge. Any A device did it: in copies of the deck a lone dac_bridge fed by a
