@@ -164,19 +164,19 @@ cleared while the bias is not valid.
 
 ## Test mode
 
-While test is high the input switches open and the integrators are precharged for one clock.
-The damping capacitor Cq drops from 13 to 8 units, which raises Q to about 1.17. The comparator
-strobes v1 at the end of phi2, and in the next phi1 its decision switches the input capacitors to
-trefp and trefn straight or crossed. It is a three-stage preamplifier, on only while the test is
-active (6.9 uA at tt, 2.2 uA at ss_cold and 12.6 uA at ff_hot, schematic: the supply current of
-the comp_decision deck of eddeb2f with test high before the first strobe, read with a measure
-added to a copy of the deck), which drives a StrongARM latch's gates to the
-rails, and a decision latch that takes the StrongARM's decision in the first 25 to 36 ns after the
-strobe. It decides 0.5 mV within 8.6 ns at the slowest crossing and kicks v1 by at most 0.011 mV
-(Ludra crossings, schematic, run on eddeb2f). The feedback is positive, so the biquad settles into a relay
-oscillation whose period is a whole number of clocks. The ideal loop gives 46 clocks (43.5 kHz),
-and a shift of the pole frequency by 2% moves the period by about one clock. At tt v1 swings
-703 mV and v2 568 mV peak, differential (selftest.amp_mv and amp2_mv, extracted).
+While test is high the input switches open and the integrators are precharged for one clock. The
+damping capacitor Cq drops from 13 to 8 units, which raises Q to about 1.17. The comparator strobes
+v1 at the end of phi2, and in the next phi1 its decision switches the input capacitors to trefp and
+trefn straight or crossed. It is a three-stage preamplifier, on only while the test is active (6.9
+uA at tt, 2.2 uA at ss_cold and 12.6 uA at ff_hot, schematic: the supply current of the
+comp_decision deck of eddeb2f with test high before the first strobe, read with a measure added to
+a copy of the deck), which drives a StrongARM latch's gates to the rails, and a decision latch that
+takes the StrongARM's decision in the first 25 to 36 ns after the strobe. It decides 0.5 mV within
+8.6 ns at the slowest crossing and kicks v1 by at most 0.011 mV (Ludra crossings, schematic, run on
+eddeb2f). The feedback is positive, so the biquad settles into a relay oscillation whose period is
+a whole number of clocks. The ideal loop gives 46 clocks (43.5 kHz), and a shift of the pole
+frequency by 2% moves the period by about one clock. At tt v1 swings 703 mV and v2 568 mV peak,
+differential (selftest.amp_mv and amp2_mv, extracted).
 
 ![Test-mode oscillation at tt](ludra_selftest.png)
 
