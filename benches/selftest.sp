@@ -26,7 +26,7 @@ cdone done_late 0 10p
 set num_threads=1
 * ngspice lowers trtol to 1 in a deck that holds an A device (the judge's bridges), which doubled
 * this run's time points; xtrtol keeps the truncation tolerance of the other whole-filter benches
-* (signoff/ludra.toml)
+* (signoff/ludra.toml), and the bench fails unless ngspice reports the value of signoff's options
 set xtrtol=10
 save outp outn test cmp done pass done_late xdut.v1p xdut.v1n xdut.pre
 stop when v(done_late) > 0.8

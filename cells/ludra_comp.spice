@@ -58,7 +58,7 @@ xron on clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 p
 xrxp xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears the pair drains so no history is left
 xrxn xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to xrxp
 
-* Listening window: the SR latch takes the decision only in the first tens of ns after the strobe,
+* Listening window: the decision latch takes the decision only in the first tens of ns after the strobe,
 * never at the latch's reset. With the rounded clock, runs at ss_cold, ff_hot and in mismatch
 * samples traced the decision turning the wrong way at the clock's falling edge, where the strobe
 * ends and the latch resets, and back at the next strobe (Design notes, Comparator and clock

@@ -16,8 +16,6 @@ from .wave import WaveformError, read_table
 DECK = Path("benches/selftest.sp")
 JUDGE_SOURCES = [Path("benches/ludra_judge_cosim.sv"), Path("rtl/ludra_judge.sv")]
 JUDGE_IMAGE = "ludra_judge"
-# the truncation tolerance of every whole-filter bench, which the deck sets with xtrtol
-TRTOL = 10
 
 
 def deck_text(root, header, netlist):
@@ -36,10 +34,20 @@ def compile_judge(root, folder):
         raise WaveformError(f"iverilog failed ({result.returncode}): {result.stderr.strip()[:400]}")
 
 
-def simulate(folder, text):
+def header_trtol(header):
+    """The truncation tolerance that signoff's header gives every whole-filter bench."""
+    found = re.findall(r"\btrtol=(\S+)", Path(header).read_text(), re.IGNORECASE)
+    if not found:
+        raise WaveformError(f"{header}: no trtol in signoff's options")
+    return f"{float(found[-1]):g}"
+
+
+def simulate(folder, text, trtol):
+    """Run the deck, whose xtrtol must give it the truncation tolerance of the other benches."""
     run = run_deck(folder, "run", text)
-    if f"Override trtol to {TRTOL}" not in run.log:
-        raise WaveformError(f"ngspice did not keep trtol at {TRTOL} for the deck with the judge's A devices")
+    if f"Override trtol to {trtol}" not in run.log:
+        raise WaveformError(f"ngspice did not keep trtol at {trtol}, the other benches' value, "
+                            "for the deck with the judge's A devices")
     return run
 
 
@@ -105,7 +113,7 @@ def main():
             raise WaveformError("SIGNOFF_DIR is not a folder: the bench runs under signoff")
         header, netlist = signoff_files()
         compile_judge(root, folder)
-        run = simulate(folder, deck_text(root, header, netlist))
+        run = simulate(folder, deck_text(root, header, netlist), header_trtol(header))
         judge_figures(run, folder)
         stop = echoed(run, "stop_us") * 1e-6
         fosc_khz = post.selftest(up_to(read_table(folder / "selftest.txt"), stop))
