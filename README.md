@@ -2,11 +2,11 @@
 
 Ludra is a switched-capacitor second-order Butterworth low-pass filter IP for SKY130: 50 kHz
 corner, 2 MHz clock, 1.62 to 1.98 V, -40 to 125 C. It sits in front of a housekeeping SAR and
-drives its 2 pF sampling capacitor, powers down completely between readings, and is ready within
-50 us of enable. In test mode the input is disconnected and a latched comparator closes a relay
-loop around the first integrator, so the biquad oscillates near its pole frequency. A small
-synchronous judge counts clocks over 16 periods of that oscillation and raises done and pass for a
-production tester.
+drives its 2 pF sampling capacitor, powers down between readings with every branch from vdd cut (a
+reference current left on still flows into ibias), and is ready within 50 us of enable. In test
+mode the input is disconnected and a latched comparator closes a relay loop around the first
+integrator, so the biquad oscillates near its pole frequency. A small synchronous judge counts
+clocks over 16 periods of that oscillation and raises done and pass for a production tester.
 
 Every block is transistors from the kit. The first integrator (ludra_int1) is drawn by a
 klayout.db script, passes DRC and LVS, and every whole-filter testbench simulates it from its

@@ -1,12 +1,12 @@
 # Ludra datasheet
 
 Ludra is a second-order Butterworth low-pass filter with a 50 kHz corner for SKY130. It is a fully
-differential switched-capacitor biquad clocked at 2 MHz, made to sit in front of a housekeeping
-SAR and to drive its 2 pF sampling capacitor. It runs from 1.62 to 1.98 V between -40 and 125 C,
-powers down completely between readings and is ready within 50 us of enable. For production test
-it has an oscillation-based self-test: with test high the biquad oscillates near its pole
-frequency, and a counter on the clock (the judge) compares the period with a window on pins and
-raises done and pass.
+differential switched-capacitor biquad clocked at 2 MHz, made to sit in front of a housekeeping SAR
+and to drive its 2 pF sampling capacitor. It runs from 1.62 to 1.98 V between -40 and 125 C, powers
+down between readings with every branch from vdd cut (a reference current left on still flows into
+ibias) and is ready within 50 us of enable. For production test it has an oscillation-based
+self-test: with test high the biquad oscillates near its pole frequency, and a counter on the clock
+(the judge) compares the period with a window on pins and raises done and pass.
 
 Every figure below says where it comes from. "Extracted" means the whole filter simulated with the
 first integrator (ludra_int1) from its extracted layout and every other block from its schematic,
@@ -48,11 +48,11 @@ ideal z-domain response of the unit set (a model, `python3 -m ludra.ideal`) has 
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | differential input, common mode vdd/2, 1 Vpp differential full scale |
+| inp, inn | input | differential input, common mode vdd/2, 1 Vpp differential full scale; each input samples 0.6 pF (Cin) every clock, in phi1 |
 | outp, outn | output | differential output, common mode vcm, valid in phi2, for a 2 pF sampling load a side |
 | clk | input | 2 MHz clock, phi1 while high |
 | en | input | high for operation, low for power-down |
-| ibias | input | 10 uA reference current, sunk by the filter |
+| ibias | input | 10 uA reference current, sunk by the filter, also while en is low |
 | test | input | high for self-test, which disconnects the input |
 | trefp, trefn | input | test reference, vdd/2 + 0.175 V and vdd/2 - 0.175 V |
 | vcm | output | output common-mode reference, vdd/2 |
@@ -73,7 +73,12 @@ ideal z-domain response of the unit set (a model, `python3 -m ludra.ideal`) has 
 | reference current ibias | | 10 | | uA |
 | input common mode | | vdd/2 | | V |
 | input signal | | | 1 | Vpp differential |
+| input source resistance, each side (the testbenches') | | 500 | | ohm |
 | load (SAR sampling capacitor, each side) | | 2 | | pF |
+
+Each input charges Cin from its source in every phi1, so a source of higher resistance than the
+testbenches' 500 ohm leaves Cin short of the input voltage and lowers the DC gain; such a source, a
+resistive divider for one, needs a buffer.
 
 The process corners that the figures cover are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 resistors and capacitors high), ss_hot (ss, 1.62 V, 125 C, resistors and capacitors high) and
@@ -95,9 +100,9 @@ current of 0.307 uA, which shows how far the simulation itself moves those figur
 | gain at 50 kHz relative to DC | -2.954 (ss_hot) | -2.909 | -2.903 (ff_hot) | dB | response.g50k_db, extracted |
 | THD, 20 kHz at 1 Vpp | | -83.0 | -77.2 (ss_cold) | dBc | thd.thd_dbc, extracted |
 | wake-up from enable to within 1 mV, 0.5 V input | | 31.2 | 36.7 (ff_hot) | us | wakeup.wake_us, extracted |
-| start-up after the supply ramp | 23.7 (ff_hot) | 24.7 | 31.2 (ss_cold) | us | startup.ready_us, extracted |
+| start-up after a 10 us supply ramp with en high, from the ramp's end to within 1 mV, 0.5 V input | 23.7 (ff_hot) | 24.7 | 31.2 (ss_cold) | us | startup.ready_us, extracted |
 | active supply current | | 165.5 | | uA | supply.iactive_ua, extracted, tt only |
-| power-down supply current, with the judge | | | 0.401 (ff_hot) | uA | supply.ipd_ua, extracted with the judge's synthesised cells, ff_hot only |
+| power-down supply current from vdd, with the judge | | | 0.401 (ff_hot) | uA | supply.ipd_ua, extracted with the judge's synthesised cells, ff_hot only |
 | OTA1 phase margin | 85.5 (ff_hot) | 86.0 | 87.6 (ss_cold) | deg | loops.pm1_deg, extracted |
 | OTA1 phase margin, drawn integrator alone | 85.5 (ff_hot) | 86.0 | 87.6 (ss_cold) | deg | int1_loops pm1_deg, ludra_int1 extracted alone |
 | OTA2 phase margin | 87.6 (ff_hot) | 88.3 | 90.9 (ss_cold) | deg | loops.pm2_deg, extracted |
@@ -131,13 +136,14 @@ through each path's noise gain, with the sampling fold-over):
 
 ## Power-down and wake-up
 
-With en low every branch is cut and the clocks stop, and the integrators are held precharged: the
-OTA-side plates sit at vcmi (about 0.45 V) and the outputs at vcm. ibias and en can come in either
-order. Once en is high and the reference current flows, ludra_bias raises bok when vcm and vcmi
-have settled. The clock generator releases the precharge two to three clocks after bok, so the
-filter starts from zero differential state with the OTA inputs already at their operating
-level. A 0.5 V differential input then settles to within 1 mV in 31.2 us at tt and 36.7 us at
-worst, at ff_hot (wakeup.wake_us, extracted).
+With en low every branch is cut except the ibias pin, which is shunted to vss, so a reference
+current left on keeps flowing into ibias. Switch the reference off with en to save it. The clocks
+stop, and the integrators are held precharged: the OTA-side plates sit at vcmi (about 0.45 V) and
+the outputs at vcm. ibias and en can come in either order. Once en is high and the reference
+current flows, ludra_bias raises bok when vcm and vcmi have settled. The clock generator releases
+the precharge two to three clocks after bok, so the filter starts from zero differential state with
+the OTA inputs already at their operating level. A 0.5 V differential input then settles to within
+1 mV in 31.2 us at tt and 36.7 us at worst, at ff_hot (wakeup.wake_us, extracted).
 
 ![Wake-up from enable at tt](ludra_wakeup.png)
 
@@ -159,8 +165,9 @@ the OTA input common mode is within 11.9 mV of its settled level at every corner
 ibias arriving 5 us after en (wakeup.vicm_err_mv and wakeup_late.vicm_err_mv,
 extracted).
 
-The same sequence runs after a supply ramp with en already high, because the ready count is
-cleared while the bias is not valid.
+The same sequence runs after a supply ramp with en already high, because the ready count is cleared
+while the bias is not valid. After a supply ramp other than the start-up row's 10 us ramp, allow
+the wake-up time from the ramp's end.
 
 ## Test mode
 
