@@ -328,7 +328,7 @@ so, and the part stands on the pending list (signoff/pending).
      - Row noise at every corner: 151.2, 128.9, 159.2 and 176.2 uVrms at tt, ss_cold, ss_hot
        and ff_hot in the CI run of eddeb2f (model).
 
-   * - R29
+   * - D1
      - The datasheet left out the ibias current in power-down, the start-up row's 10 us ramp and
        the testbenches' 500 ohm input source.
      - minor

@@ -164,8 +164,17 @@ failures in the logic bench, and the cascode slips ten times wider and longer
 (ota_cascode_area) and ten times wider and six times longer (ota_cascode_wide) brought pm_ota2 to
 17.5 to 21.3 and 42.7 to 45.8 deg, all caught. Both folding cascodes 10 um long
 (ota_cascode_length) gave 71.6 to 73.7 deg against 87.6 to 90.9 without the slip, no catch, and
-that case stands on the pending list as a miss; it is the only item there. The run ended SIGNOFF
-PASS for ludra_int1 and SIGNOFF OPEN for the whole filter.
+that case stands on the pending list as a miss. The run ended SIGNOFF PASS for ludra_int1 and
+SIGNOFF OPEN for the whole filter.
+
+The locked limits now hold four rows that the run of eddeb2f did not have, and all four stand on
+the pending list with their reasons. Two are the programmable corner's (selftest_div2 at tt,
+gain_fc_div8 at tt and ff_hot); the corner is not built, so their benches are missing and they
+fail. Two hold the wake-up at ss_cold and ff_hot and the start-up at ss_cold over six mismatch
+samples each (wake_up_mismatch, start_up_mismatch), and neither is met: in `signoff sim` runs on
+commit 997024f, sample 6 at ff_hot did not leave precharge within its 80 us run and samples 2 to 5
+at ss_cold ended the start-up run with the output common mode outside 20 mV of vcm. Their 18 runs
+were not in the CI run of eddeb2f, so the run times below leave them out.
 
 ## Run times
 

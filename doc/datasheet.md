@@ -145,6 +145,12 @@ the precharge two to three clocks after bok, so the filter starts from zero diff
 the OTA inputs already at their operating level. A 0.5 V differential input then settles to within
 1 mV in 31.2 us at tt and 36.7 us at worst, at ff_hot (wakeup.wake_us, extracted).
 
+Over mismatch the wake-up and the start-up are not met yet. Of six mismatch samples at ff_hot, one
+did not leave precharge within its 80 us run, while the other five woke in 31.2 to 33.7 us; the six
+at ss_cold woke in 31.7 to 41.7 us. Of six samples of the start-up at ss_cold, four ended the run
+with the output common mode outside 20 mV of vcm (wakeup.wake_us and startup.ready_us, extracted,
+`signoff sim` runs of commit 997024f).
+
 ![Wake-up from enable at tt](ludra_wakeup.png)
 
 bok is a latch, set when three checks pass together for about 300 ns and cleared while en is low
