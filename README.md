@@ -167,14 +167,11 @@ failures in the logic bench, and the cascode slips ten times wider and longer
 that case stands on the pending list as a miss. The run ended SIGNOFF PASS for ludra_int1 and
 SIGNOFF OPEN for the whole filter.
 
-The locked limits now hold four rows that the run of eddeb2f did not have, and all four stand on
-the pending list with their reasons. Two are the programmable corner's (selftest_div2 at tt,
-gain_fc_div8 at tt and ff_hot); the corner is not built, so their benches are missing and they
-fail. Two hold the wake-up at ss_cold and ff_hot and the start-up at ss_cold over six mismatch
-samples each (wake_up_mismatch, start_up_mismatch), and neither is met: in `signoff sim` runs on
-commit 997024f, sample 6 at ff_hot did not leave precharge within its 80 us run and samples 2 to 5
-at ss_cold ended the start-up run with the output common mode outside 20 mV of vcm. Their 18 runs
-were not in the CI run of eddeb2f, so the run times below leave them out.
+The locked limits now hold four rows that the run of eddeb2f did not have; each stands on the
+pending list with its reason. The programmable corner's two (selftest_div2, gain_fc_div8) fail
+because the corner is not built. The wake-up and start-up over mismatch at the extreme corners
+(wake_up_mismatch, start_up_mismatch) are not met (datasheet, Power-down and wake-up); their 18
+runs were not in the CI run of eddeb2f, so the run times below leave them out.
 
 ## Run times
 
